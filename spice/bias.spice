@@ -1,0 +1,42 @@
+* Bias from the 100 uA reference
+.subckt bias iref vbsink vbcg vbcs vbcas vbtail vdd vss
+
+* REFERENCE, SINK REPLICA
+* the CG replica on top holds the sink replica at the CG source voltage, as in cg_pair
+xmrc iref vbcg rb vss sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9
+xmref rb iref rr vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xrref rr vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
+
+* sink gates see the reference through a 3 MHz low-pass
+xrfs iref vbsink vss sky130_fd_pr__res_high_po w=0.35 l=10 m=1
+xcfs vbsink vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
+
+* PMOS REFERENCE, ALSO THE DDA TAIL GATE
+* L=0.5 for output resistance, since the copies sit between 0.6 and 1.1 V of Vsd
+xmn2 vbtail iref rn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xrn2 rn2 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
+xmpd vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+cpb vbtail vss 10f
+
+* CG GATE
+* CG replica at the CG current density above 4 kohm, so the CG source sits near 0.4 V
+xmpcg vbcg vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9
+xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=16.3 m=1
+xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+
+* CS GATE
+* M2 replica at 1/38 under its own cascode replica
+xmpcs vbcs vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xm2cr vbcs vbcas csr vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
+xm2r csr vbcs vss vss sky130_fd_pr__nfet_01v8 w=30.26 l=0.15 nf=3 ad=5.85 as=5.85 pd=41.51 ps=41.51
+xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+
+* CASCODE GATE
+* cascode replica above 2.5 kohm puts the M2 drain near 0.25 V
+xmpca vbcas vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xmcd vbcas vbcas car vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
+xrca car vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
+xcca vbcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+
+.ends bias
