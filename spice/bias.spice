@@ -3,7 +3,7 @@
 
 * REFERENCE, SINK REPLICA
 * the CG replica on top holds the sink replica at the CG source voltage, as in cg_pair
-xmrc iref vbcg rb vss sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9
+xmrc iref vbcg rb vss sky130_fd_pr__nfet_01v8 w=5.26 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
 xmref rb iref rr vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrref rr vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
 
@@ -19,10 +19,10 @@ xmpd vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11
 cpb vbtail vss 10f
 
 * CG GATE
-* CG replica at the CG current density above 4 kohm, so the CG source sits near 0.4 V
+* CG replica at the CG current density above 4.5 kohm, so the CG source sits near 0.43 V and the sink keeps 0.18 V
 xmpcg vbcg vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9
-xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=16.3 m=1
+xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=5.26 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
+xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=19.3 m=1
 xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 
 * CS GATE

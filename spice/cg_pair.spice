@@ -3,8 +3,8 @@
 
 * COMMON-GATE DEVICES
 * gm+gmb near 20 mS at 1.9 mA sets the 50 ohm half-circuit input
-xm1p dp vbcg inp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xm1n dn vbcg inn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xm1p dp vbcg inp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xm1n dn vbcg inn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * SINKS
 * L=0.25 keeps the drain junction on the input small; 5 uA/um leaves 0.1 V of Vdsat

@@ -2,7 +2,7 @@
 .subckt cs_pair inp inn outp outn vbcs vbcas test vss
 
 * COUPLING
-* 20 pF keeps k near 0.93 and lets a 280 um switch reach Ron < 0.05/(w Cc) at 100 MHz
+* 20 pF keeps k near 0.9 and lets a 600 um switch reach Ron < 0.05/(w Cc) at 100 MHz
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=1
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=1
 * bottom plate of Cc, about 0.02 fF/um2 to substrate
@@ -15,8 +15,8 @@ xrgp gp vbcs vss sky130_fd_pr__res_high_po w=0.35 l=23 m=1
 xrgn gn vbcs vss sky130_fd_pr__res_high_po w=0.35 l=23 m=1
 
 * TEST SWITCHES
-xswp gp test vbcs vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
-xswn gn test vbcs vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
+xswp gp test vbcs vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xswn gn test vbcs vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * COMMON-SOURCE DEVICES
 * gm2 near 62 mS at 3.8 mA, gm/I about 16

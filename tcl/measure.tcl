@@ -112,6 +112,22 @@ proc measure::nf_db {vn_in rs} {
     return [expr {10 * log10($vn_in ** 2 / (4 * $boltzmann * $noise_temperature * $rs))}]
 }
 
+# The bench keeps its source resistors noiseless, so vn_circuit is the circuit's own noise
+# referred to the source emf, and the 290 K source noise is added here.
+proc measure::nf_added_db {vn_circuit rs} {
+    variable boltzmann
+    variable noise_temperature
+    set vn_circuit [Number $vn_circuit "nf_added_db: vn_circuit"]
+    set rs [Number $rs "nf_added_db: rs"]
+    if {$vn_circuit < 0} {
+        error "nf_added_db: vn_circuit must not be negative, not $vn_circuit"
+    }
+    if {$rs <= 0} {
+        error "nf_added_db: rs must be above 0, not $rs"
+    }
+    return [expr {10 * log10(1 + $vn_circuit ** 2 / (4 * $boltzmann * $noise_temperature * $rs))}]
+}
+
 proc measure::nf_max_db {vn_list rs} {
     if {![llength $vn_list]} {
         error "nf_max_db: no noise values"

@@ -139,6 +139,30 @@ test nf_db-1.2 {source noise alone at 50 ohm is 0 dB} -body {
     measure::nf_db [expr {sqrt($boltzmann_power * 50)}] 50
 } -match within -result {0.0 1e-9}
 
+test nf_added_db-1.1 {circuit noise equal to the source noise is 3.0103 dB} -body {
+    format %.4f [measure::nf_added_db [expr {sqrt($boltzmann_power * 100)}] 100]
+} -result 3.0103
+
+test nf_added_db-1.2 {a noiseless circuit is 0 dB} -body {
+    measure::nf_added_db 0 100
+} -result 0.0
+
+test nf_added_db-1.3 {three times the source noise power is 6.0206 dB} -body {
+    format %.4f [measure::nf_added_db [expr {sqrt(3 * $boltzmann_power * 50)}] 50]
+} -result 6.0206
+
+test nf_added_db-2.1 {negative noise} -body {
+    measure::nf_added_db -1e-9 100
+} -returnCodes error -match glob -result {*must not be negative*}
+
+test nf_added_db-2.2 {garbled noise} -body {
+    measure::nf_added_db 1e-9x 100
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test nf_added_db-2.3 {zero rs} -body {
+    measure::nf_added_db 1e-9 0
+} -returnCodes error -match glob -result {*rs must be above 0*}
+
 test nf_db-2.1 {zero noise} -body {
     measure::nf_db 0 100
 } -returnCodes error -match glob -result {*vn_in must be above 0*}

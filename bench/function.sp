@@ -1,0 +1,22 @@
+* Main function: gain of a 100 MHz tone after power-up from 0 V
+
+.control
+* SUPPLY RAMP
+* The fixture's supply is a DC source; both its DC and its t=0 value are set to 0 V
+* so that nothing starts from the powered operating point.
+let supply = @vdd[dc]
+alter @vdd[dc] = 0
+alter @vdd[pwl] = [ 0 0 1e-6 $&supply ]
+
+* TONE AT -30 DBM AVAILABLE
+* peak emf behind the 100 ohm source, V^2/(8*100) = 1 uW
+let emf = sqrt(8 * 100 * 1e-6)
+alter @vsig[sin] = [ 0 $&emf 100e6 1e-6 ]
+
+* POWER-UP AND TONE
+save v(vdd) i(vdd) v(xlna.vcmfb) v(inp) v(inn) v(outp) v(outn)
+tran 100p 8u 0 100p uic
+let supply_current = -i(vdd)
+set wr_singlescale
+wrdata function.data v(vdd) supply_current v(xlna.vcmfb) v(inp,inn) v(outp,outn)
+.endc

@@ -1,0 +1,108 @@
+# Gain of the tone once the common-mode loop has settled, and the power-up before it
+
+namespace eval function {
+    variable tone_hz 100e6
+    variable window_periods 20
+    variable settle_band 1e-3
+    variable startup_fraction 0.9
+}
+
+# Mean over each whole period from t=0, each step counted in the period holding its midpoint.
+# The tone's own ripple then drops out of a slow node such as vcmfb.
+proc function::period_means {times values period} {
+    set count [expr {int(floor([lindex $times end] / $period + 1e-9))}]
+    if {$count < 1} {
+        error "period_means: the run is shorter than one period"
+    }
+    set sums [lrepeat $count 0.0]
+    set spans [lrepeat $count 0.0]
+    foreach left [lrange $times 0 end-1] right [lrange $times 1 end] \
+            before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        set index [expr {int(floor(0.5 * ($left + $right) / $period))}]
+        if {$index >= $count} {
+            continue
+        }
+        set step [expr {$right - $left}]
+        lset sums $index [expr {[lindex $sums $index] + 0.5 * ($before + $after) * $step}]
+        lset spans $index [expr {[lindex $spans $index] + $step}]
+    }
+    set means {}
+    foreach sum $sums span $spans {
+        if {$span <= 0} {
+            error "period_means: a period holds no samples"
+        }
+        lappend means [expr {$sum / $span}]
+    }
+    return $means
+}
+
+# First time the values reach the level, interpolated between samples.
+proc function::first_reach {times values level} {
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    if {$previous_value >= $level} {
+        return $previous_time
+    }
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$v >= $level} {
+            return [expr {$previous_time + ($level - $previous_value) / ($v - $previous_value) * ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    error "first_reach: the values never reach $level"
+}
+
+# WAVEFORMS
+set columns [measure::read_columns [file join $dir function.data]]
+if {[llength $columns] != 6} {
+    error "function.tcl: function.data has [llength $columns] columns, not 6"
+}
+lassign $columns times supply current vcmfb input output
+
+# WINDOW
+# the last whole periods of the run
+set period [expr {1.0 / $function::tone_hz}]
+set window_end [lindex $times end]
+set window_start [expr {$window_end - $function::window_periods * $period}]
+
+# COMMON-MODE SETTLING
+set means [function::period_means $times $vcmfb $period]
+if {[llength $means] <= $function::window_periods} {
+    error "function.tcl: the run holds [llength $means] periods, no more than the window"
+}
+set window_means [lrange $means end-[expr {$function::window_periods - 1}] end]
+set vcmfb_final [expr {[tcl::mathop::+ {*}$window_means] / $function::window_periods}]
+set vcmfb_drift [expr {[lindex $window_means end] - [lindex $window_means 0]}]
+set settle_time $period
+for {set i [expr {[llength $means] - 1}]} {$i >= 0} {incr i -1} {
+    if {abs([lindex $means $i] - $vcmfb_final) > $function::settle_band} {
+        set settle_time [expr {($i + 1) * $period}]
+        break
+    }
+}
+if {$settle_time > $window_start} {
+    error "function.tcl: v(xlna.vcmfb) is still beyond $function::settle_band V of $vcmfb_final V at [expr {$settle_time * 1e9}] ns, inside the window"
+}
+
+# POWER-UP
+set current_means [function::period_means $times $current $period]
+set current_final [expr {[tcl::mathop::+ {*}[lrange $current_means end-[expr {$function::window_periods - 1}] end]] / $function::window_periods}]
+if {$current_final <= 0} {
+    error "function.tcl: the settled supply current is $current_final A"
+}
+set startup_time [function::first_reach $times $current [expr {$function::startup_fraction * $current_final}]]
+
+# GAIN
+set input_amplitude [measure::tone $times $input $function::tone_hz $window_start $window_end]
+set output_amplitude [measure::tone $times $output $function::tone_hz $window_start $window_end]
+if {$input_amplitude <= 0 || $output_amplitude <= 0} {
+    error "function.tcl: tone amplitudes $input_amplitude V in and $output_amplitude V out"
+}
+
+puts "startup_ns = [format %.4g [expr {$startup_time * 1e9}]]"
+puts "vcmfb_settle_ns = [format %.4g [expr {$settle_time * 1e9}]]"
+puts "vcmfb_v = [format %.6g $vcmfb_final]"
+puts "vcmfb_drift_mv = [format %.4g [expr {$vcmfb_drift * 1e3}]]"
+puts "input_mv = [format %.4g [expr {$input_amplitude * 1e3}]]"
+puts "gain_db = [format %.4f [expr {20 * log10($output_amplitude / $input_amplitude)}]]"

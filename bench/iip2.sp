@@ -1,0 +1,4 @@
+* Two-tone IIP2 draft
+.control
+op
+.endc
