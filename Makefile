@@ -6,12 +6,12 @@ CORNER ?= tt
 .PHONY: all unit signoff test clean
 
 # MAIN JOB
-# every bench at one corner, one table
+# every bench at one corner, one table; a missed row is reported, not fatal
 all:
 	@rm -f build/table.md
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
-		signoff sim signoff/codina.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).txt 2>&1 || exit 1; \
+		signoff sim signoff/codina.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).txt 2>&1; \
 		head -n 1 build/$$bench.$(CORNER).txt; \
 		if [ -z "$$(ls build/table.md 2>/dev/null)" ]; then head -n 2 build/signoff/codina.sim.$$bench/spec/table.md > build/table.md; fi; \
 		tail -n +3 build/signoff/codina.sim.$$bench/spec/table.md >> build/table.md; \

@@ -1,33 +1,12 @@
 # Common-mode loop stability at trim codes 0 and 15, by Tian's double injection at the cmfb break
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl spice.tcl]
 
 namespace eval cmloop {
     variable codes {0 15}
     variable sweep "dec 40 1 20e9"
     variable probe_net vcmgate
-}
-
-# FILES AND ENVIRONMENT
-
-proc cmloop::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "cmloop.tcl: $name is not set; the bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc cmloop::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc cmloop::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # OPEN-LOOP TOP LEVEL
@@ -121,38 +100,7 @@ proc cmloop::deck {code header netlist top fixture} {
     return "[join $lines \n]\n"
 }
 
-# ngspice errors never pass as results
-proc cmloop::simulate {dir name text} {
-    set path [file join $dir $name.sp]
-    spit $path $text
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $path 2>@1} log]
-    cd $here
-    spit [file join $dir $name.log] $log
-    if {$failed} {
-        error "cmloop.tcl: ngspice failed on $name.sp, see $dir/$name.log"
-    }
-    set patterns {{^\s*Error} {^\s*Fatal} {simulation\(s\) aborted} {Transient op} {Warning from checkvalid} {no such vector}}
-    foreach pattern $patterns {
-        if {[regexp -line -nocase $pattern $log line]} {
-            error "cmloop.tcl: $name.sp: $line"
-        }
-    }
-    return $log
-}
-
 # LOG AND SWEEP FILES
-
-# The number that ngspice printed as "name = number"; exactly one such line must exist.
-proc cmloop::log_value {log name} {
-    set lines [regexp -all -inline -line "^[string map {. \\.} $name]\\s*=\\s*\\S+\\s*\$" $log]
-    if {[llength $lines] != 1} {
-        error "log_value: [llength $lines] values of $name in the log, not 1"
-    }
-    regexp {=\s*(\S+)} [lindex $lines 0] -> text
-    return [measure::Number $text "log_value: $name"]
-}
 
 # One injection run: frequencies with the complex vcmfb voltage and probe current.
 proc cmloop::read_injection {path} {
@@ -291,12 +239,12 @@ proc cmloop::margin {freqs gains} {
 
 proc cmloop::main {root} {
     variable codes
-    set dir [environment SIGNOFF_DIR]
-    set header [slurp [environment SIGNOFF_HEADER]]
-    set netlist [environment SIGNOFF_NETLIST]
-    set ports [subckt_ports [slurp $netlist] cmfb]
+    set dir [spice::environment SIGNOFF_DIR]
+    set header [spice::slurp [spice::environment SIGNOFF_HEADER]]
+    set netlist [spice::environment SIGNOFF_NETLIST]
+    set ports [subckt_ports [spice::slurp $netlist] cmfb]
     set top [file join $dir codina_lna_open.spice]
-    spit $top [open_loop [slurp [file join $root spice codina_lna.spice]] $ports]
+    spice::spit $top [open_loop [spice::slurp [file join $root spice codina_lna.spice]] $ports]
     set fixture [file join $root bench fixture.sp]
 
     set margins {}
@@ -304,8 +252,8 @@ proc cmloop::main {root} {
         foreach run {voltage current} {
             file delete [file join $dir cmloop_code${code}_$run.data]
         }
-        set log [simulate $dir cmloop_code$code [deck $code $header $netlist $top $fixture]]
-        set excess [expr {min([log_value $log sink_p_current], [log_value $log sink_n_current])}]
+        set log [spice::simulate $dir cmloop_code$code [deck $code $header $netlist $top $fixture]]
+        set excess [expr {min([spice::value $log sink_p_current], [spice::value $log sink_n_current])}]
         set voltage_run [read_injection [file join $dir cmloop_code${code}_voltage.data]]
         set current_run [read_injection [file join $dir cmloop_code${code}_current.data]]
         set result [margin {*}[loop_gain $voltage_run $current_run]]

@@ -14,9 +14,9 @@ let emf = sqrt(8 * 100 * 1e-6)
 alter @vsig[sin] = [ 0 $&emf 100e6 1e-6 ]
 
 * POWER-UP AND TONE
-save v(vdd) i(vdd) v(xlna.vcmfb) v(inp) v(inn) v(outp) v(outn)
-tran 100p 8u 0 100p uic
+save i(vdd) v(xlna.vcmfb) v(inp) v(inn) v(outp) v(outn)
+tran 100p 10u 0 100p uic
 let supply_current = -i(vdd)
 set wr_singlescale
-wrdata function.data v(vdd) supply_current v(xlna.vcmfb) v(inp,inn) v(outp,outn)
+wrdata function.data supply_current v(xlna.vcmfb) v(inp,inn) v(outp,outn)
 .endc

@@ -55,10 +55,10 @@ proc function::first_reach {times values level} {
 
 # WAVEFORMS
 set columns [measure::read_columns [file join $dir function.data]]
-if {[llength $columns] != 6} {
-    error "function.tcl: function.data has [llength $columns] columns, not 6"
+if {[llength $columns] != 5} {
+    error "function.tcl: function.data has [llength $columns] columns, not 5"
 }
-lassign $columns times supply current vcmfb input output
+lassign $columns times current vcmfb input output
 
 # WINDOW
 # the last whole periods of the run
@@ -67,6 +67,8 @@ set window_end [lindex $times end]
 set window_start [expr {$window_end - $function::window_periods * $period}]
 
 # COMMON-MODE SETTLING
+# Settled from the end of the last period whose mean lies beyond the band around the
+# window's; times count from the start of the supply ramp.
 set means [function::period_means $times $vcmfb $period]
 if {[llength $means] <= $function::window_periods} {
     error "function.tcl: the run holds [llength $means] periods, no more than the window"
@@ -86,6 +88,7 @@ if {$settle_time > $window_start} {
 }
 
 # POWER-UP
+# start-up ends when the supply current first reaches 90% of its settled value
 set current_means [function::period_means $times $current $period]
 set current_final [expr {[tcl::mathop::+ {*}[lrange $current_means end-[expr {$function::window_periods - 1}] end]] / $function::window_periods}]
 if {$current_final <= 0} {

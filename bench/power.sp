@@ -16,14 +16,14 @@ alter @vdd[pwl] = [ 0 0 1e-6 $&supply ]
 * POWER-UP
 * the tone source stays at its DC value of 0 V
 save v(vdd) i(vdd) v(xlna.vcmfb)
-tran 1n 10u 0 1n uic
+tran 1n 12u 0 1n uic
 let supply_current = -i(vdd)
 let supply_power = v(vdd) * supply_current
 
 * SETTLED WINDOW
-meas tran supply_current_settled avg supply_current from=8u to=10u
-meas tran supply_power_settled avg supply_power from=8u to=10u
-meas tran vcmfb_settled avg v(xlna.vcmfb) from=8u to=10u
+meas tran supply_current_settled avg supply_current from=10u to=12u
+meas tran supply_power_settled avg supply_power from=10u to=12u
+meas tran vcmfb_settled avg v(xlna.vcmfb) from=10u to=12u
 let supply_ma = 1000 * supply_current_settled
 let power_mw = 1000 * supply_power_settled
 print supply_ma power_mw

@@ -2,26 +2,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl trim.tcl]
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "run.tcl: $name is not set; the bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root tcl spice.tcl]
+namespace import spice::*
 
 # A deck holds the corner's header, the cells, the top level, the fixture and the bench.
 proc deck {title header body} {
@@ -30,34 +12,6 @@ proc deck {title header body} {
     lappend lines ".include \"[file join $root spice codina_lna.spice]\""
     lappend lines ".include \"[file join $root bench fixture.sp]\""
     return "[join $lines \n]\n$body\n.end\n"
-}
-
-# ngspice errors never pass as results
-proc simulate {name text} {
-    set dir [environment SIGNOFF_DIR]
-    set path [file join $dir $name.sp]
-    spit $path $text
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $path 2>@1} log]
-    cd $here
-    spit [file join $dir $name.log] $log
-    if {$failed} {
-        error "run.tcl: ngspice failed on $name.sp, see $dir/$name.log"
-    }
-    foreach pattern {{^\s*Error} {Timestep too small} {simulation\(s\) aborted} {^\s*Fatal} {Transient op}} {
-        if {[regexp -line -nocase $pattern $log line]} {
-            error "run.tcl: $name.sp: $line"
-        }
-    }
-    return $log
-}
-
-proc value {log name} {
-    if {![regexp -line "^${name}\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
-        error "run.tcl: no value of $name in the log"
-    }
-    return $number
 }
 
 # HEADER AT THE TESTER CONDITIONS
@@ -75,7 +29,7 @@ if {[regsub -line {^\.temp\s+\S+$} $tester_header {.temp 27} tester_header] != 1
 }
 
 # TESTER RUN
-set log [simulate tester [deck "Codina tester fixture" $tester_header [slurp [file join $root bench tester.sp]]]]
+set log [simulate [environment SIGNOFF_DIR] tester [deck "Codina tester fixture" $tester_header [slurp [file join $root bench tester.sp]]]]
 set table {}
 foreach {line code gt_re gt_im gc_re gc_im} [regexp -all -line -inline {^tester_row (\S+) (\S+) (\S+) (\S+) (\S+)$} $log] {
     lappend table [list $code $gt_re $gt_im $gc_re $gc_im]
@@ -91,7 +45,7 @@ set setup [list ".param code=$code test=0" ".control" "alterparam vdd=1.8" "rese
 lappend setup "let sample_check = v(xlna.xcg.sp)" "print sample_check"
 lappend setup "alterparam vdd=$corner_vdd" "reset" "option temp=$corner_temp" ".endc"
 set body "[join $setup \n]\n[slurp [file join $root bench $bench.sp]]"
-set log [simulate $bench [deck "Codina $bench at code $code" $header $body]]
+set log [simulate [environment SIGNOFF_DIR] $bench [deck "Codina $bench at code $code" $header $body]]
 set check [value $log sample_check]
 if {abs($check - $tester_check) > 1e-9 * abs($tester_check)} {
     error "run.tcl: the two runs drew different samples ($tester_check and $check)"

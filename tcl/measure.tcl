@@ -281,3 +281,38 @@ proc measure::worst_intercept {intercepts} {
     }
     return [tcl::mathfunc::min {*}$values]
 }
+
+# Trapezoid mean from t0 to t1 over uneven time steps, both ends interpolated between samples
+proc measure::mean {times values t0 t1} {
+    if {[llength $times] != [llength $values]} {
+        error "mean: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "mean: fewer than 2 samples"
+    }
+    if {!($t0 < $t1)} {
+        error "mean: window start $t0 is not before its end $t1"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "mean: window $t0 to $t1 lies outside the samples [lindex $times 0] to [lindex $times end]"
+    }
+
+    set area 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set left [lindex $times $i-1]
+        set right [lindex $times $i]
+        if {$right < $left} {
+            error "mean: times are not sorted: $right follows $left"
+        }
+        set from [expr {max($left, $t0)}]
+        set to [expr {min($right, $t1)}]
+        if {$to <= $from} {
+            continue
+        }
+        set slope [expr {([lindex $values $i] - [lindex $values $i-1]) / ($right - $left)}]
+        set start_value [expr {[lindex $values $i-1] + $slope * ($from - $left)}]
+        set end_value [expr {[lindex $values $i-1] + $slope * ($to - $left)}]
+        set area [expr {$area + 0.5 * ($to - $from) * ($start_value + $end_value)}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}

@@ -311,4 +311,28 @@ test worst_intercept-2.2 {garbled entry} -body {
     measure::worst_intercept {5.0 n/a}
 } -returnCodes error -match glob -result {*not a finite number: "n/a"}
 
+test mean-1.1 {ramp over uneven steps, window between samples} -body {
+    format %.6f [measure::mean {0 1 3 4} {0 1 3 4} 0.5 3.5]
+} -result 2.000000
+
+test mean-1.2 {step held flat, window edges interpolated} -body {
+    format %.6f [measure::mean {0 1 2} {2 2 6} 0 2]
+} -result 3.000000
+
+test mean-1.3 {swapped edges are refused} -body {
+    measure::mean {0 1 2} {0 1 2} 2 1
+} -returnCodes error -match glob -result {*is not before its end*}
+
+test mean-2.1 {window outside the samples} -body {
+    measure::mean {0 1 2} {0 1 2} 0 3
+} -returnCodes error -match glob -result {*lies outside the samples*}
+
+test mean-2.2 {lists of different length} -body {
+    measure::mean {0 1 2} {0 1} 0 1
+} -returnCodes error -match glob -result {*3 times but 2 values*}
+
+test mean-2.3 {unsorted times} -body {
+    measure::mean {0 2 1 3} {0 1 2 3} 0 3
+} -returnCodes error -match glob -result {*not sorted*}
+
 cleanupTests

@@ -1,0 +1,27 @@
+# TONES AND WINDOW
+foreach name {tone_low tone_high tone_pin_dbm window_start window_stop} {
+    set $name [value $log $name]
+}
+set lower_freq [expr {2 * $tone_low - $tone_high}]
+set upper_freq [expr {2 * $tone_high - $tone_low}]
+
+# OUTPUT AMPLITUDES
+lassign [measure::read_columns [file join $dir iip3_output.txt]] times output vcmfb
+set low [measure::tone $times $output $tone_low $window_start $window_stop]
+set high [measure::tone $times $output $tone_high $window_start $window_stop]
+set lower_product [measure::tone $times $output $lower_freq $window_start $window_stop]
+set upper_product [measure::tone $times $output $upper_freq $window_start $window_stop]
+
+# INTERCEPTS
+set lower_fund [expr {($low ** 2 * $high) ** (1.0 / 3)}]
+set upper_fund [expr {($low * $high ** 2) ** (1.0 / 3)}]
+set lower [measure::intercept_dbm $tone_pin_dbm $lower_fund $lower_product 3]
+set upper [measure::intercept_dbm $tone_pin_dbm $upper_fund $upper_product 3]
+puts "iip3_dbm = [format %.2f [measure::worst_intercept [list $lower $upper]]]"
+
+# COMMON-MODE SHIFT
+if {[lindex $times 0] != 0} {
+    error "iip3.tcl: the waveforms start at [lindex $times 0] s, not at the quiet operating point"
+}
+set shift [expr {1000 * ([measure::mean $times $vcmfb $window_start $window_stop] - [lindex $vcmfb 0])}]
+puts "vcmfb_shift_mv = [format %.3f $shift]"

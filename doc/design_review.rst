@@ -1,0 +1,98 @@
+Design review
+=============
+
+The first plan of Codina was reviewed by hand calculation before any circuit
+was simulated. Each finding below was worked as a concrete failing case. The
+last column names the bench or test that now covers it. Rows marked CI run on
+every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - S11 misses -8 dB at 862 MHz: an uncascoded 65 mS CS device puts 3 to
+       4.5 pF of Miller capacitance on the input.
+     - serious
+     - M2 is cascoded. The simulated input capacitance was still too high
+       with a 1.9 mm device, so N and the CS width were lowered as well
+       (doc/failures.md).
+     - ``s11`` row, ``ac`` bench, every corner (CI)
+   * - 2
+     - The noise reserve is gone at ss_hot and 862 MHz before extraction.
+     - serious
+     - Cascode of finding 1, and the budget is checked at ss_hot.
+     - ``nf`` row, ``noise`` bench, every corner (CI)
+   * - 3
+     - NF falls steadily towards code 0, so a pick at code 11 or above
+       misses the trim row.
+     - serious
+     - M5 is degenerated (140 ohm). The simulated slope is the other way:
+       NF falls towards code 15 because the CS noise falls with N.
+     - ``trim`` and ``trim_mismatch`` rows; the ``trim`` bench prints
+       ``best_code`` and the NF at codes 0, 8 and 15 (CI)
+   * - 4
+     - A test switch of ordinary size leaves the CS path live and moves the
+       pick by up to 8 codes.
+     - serious
+     - 600 um switches against 20 pF, Ron below 0.05/(w Cc) at 100 MHz.
+     - ``trim`` bench prints ``cs_leak`` and ``cancel_code`` beside
+       ``trim_code`` at every corner and sample (CI)
+   * - 5
+     - A window of whole periods of the 40 MHz tone spacing leaks the tones
+       into the 240 MHz IIP2 bin.
+     - serious
+     - Windows are whole periods of the greatest common divisor of every
+       tone and product (50 ns for IIP2, 25 ns for IIP3).
+     - ``measure::tone`` known-answer tests on 100/140/240 MHz and
+       400/440/360/480 MHz in ``tests/measure.test`` (CI); ``iip2`` row
+   * - 6
+     - Power-up through 100 nF board coupling takes tens of microseconds and
+       the supply power overshoots.
+     - serious
+     - 1 nF coupling in the fixture, and figures are taken once vcmfb has
+       settled.
+     - ``function`` and ``power`` rows (CI)
+   * - 7
+     - The excess current at code 0 vanishes at ff_cold and the CM loop
+       opens.
+     - serious
+     - Cascoded M2, bias replicas that copy each device's drain condition.
+     - ``cm_stability`` row at codes 0 and 15; the ``cmloop`` bench prints
+       the excess current at code 0 at every corner (CI)
+   * - 8
+     - The trim procedure accepts impossible data (Rin against the wrong
+       Rs, a dead test switch, zero |Gc|, reversed trim bits).
+     - serious
+     - ``trim::pick`` refuses each case.
+     - One tcltest case for each refusal in ``tests/trim.test`` (CI)
+   * - 9
+     - CI misses 30 minutes on a 2-core machine with the mirror written
+       unit by unit.
+     - serious on 2 cores
+     - Each mirror group is one instance with m and mult equal to its unit
+       count.
+     - ``.ci/run`` prints its own run time (CI)
+   * - 10
+     - Gains referred to the source move the pick by about 6 codes.
+     - minor
+     - The tester refers Gt and Gc to the pin voltage.
+     - ``bench/tester.sp``; the trim known-answer tests in
+       ``tests/trim.test`` (CI)
+   * - 11
+     - The DDA tail has about 0.12 V of headroom, so RF on the pairs
+       reaches vcmfb.
+     - minor
+     - Each pair sits in its own well tied to its tail, in weak inversion.
+     - ``iip2`` and ``iip3`` benches print ``vcmfb_shift_mv`` (CI)
+   * - 12
+     - The diode-node pole can't reach 3 GHz with all unit gates on it.
+     - minor
+     - Budget above 2 GHz. The degenerated mirror of this design puts the
+       pole near 1.2 GHz, which shows as the rise of NF at 862 MHz.
+     - ``nf`` row at 862 MHz (CI)

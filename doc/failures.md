@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry gives what failed, its cause, the fix and the run that showed it. Figures come from the schematic. Runs named `signoff sim` were made with `signoff sim signoff/codina.toml BENCH --corner CORNER` from the project root. The first four were found in hand-run ngspice operating points and .noise runs of the whole macro in the fixture at tt, before the benches existed, and those decks were not kept.
+
+## Bias copies off by up to 70%
+
+- Failed: the PMOS copies of the 100 uA reference carried 83 to 171 uA, so the CS pair ran at 6.1 mA against 3.9 mA of mirror current. The excess went negative, M5 cut off, vcmfb fell to 0 V and the outputs sat at 0.33 V.
+- Cause: pfet_01v8 at L = 0.15 um has gds/gm near 0.13, and the copies sit between 0.6 and 1.1 V of Vsd.
+- Fix: the bias PMOS devices are L = 0.5 um (gds/gm near 0.007). The copies now carry 98 to 104 uA.
+- Run: hand-run operating point, tt.
+
+## DDA tail starved
+
+- Failed: the DDA tail node sat at 1.68 V, 0.12 V under the supply, with the tail in triode.
+- Cause: pairs of W = 10 um at 25 uA need about 0.76 V of Vsg above an input level of 0.9 V.
+- Fix: W = 40 um pairs in weak inversion, each in its own well tied to its tail.
+- Run: hand-run operating point, tt.
+
+## Noise figure 5.1 to 5.8 dB with the planned mirror
+
+- Failed: NF at tt was 5.1 dB at 100 MHz and 5.8 dB at 1 GHz. At 300 MHz the mirror diodes gave 0.87 of F - 1 and the CS devices 0.58, against 0.55 and 0.25 in the plan's budget.
+- Cause: the short-channel devices show a channel noise factor near 1.5, and an undegenerated diode at 0.28 V of overdrive has gm/I near 9. A drain-side PMOS switch also dropped 0.29 V, because its body at vdd raised its threshold.
+- Fix: each mirror unit is a series switch at the supply, a 650 ohm res_high_po and a 10 um device at about 0.4 V of overdrive. The switch in the source sees the whole supply as Vsg and drops about 20 mV.
+- Run: hand-run .noise at 300 MHz, tt, with per-device contributions.
+
+## S11 of -7.4 dB at 862 MHz
+
+- Failed: S11 reached -7.4 dB at 862 MHz with N = (30 + code)/12 and a 1.9 mm CS device.
+- Cause: the CS gate capacitance appears at the pin through the 20 pF coupling cap. The input held about 3.4 pF per side.
+- Fix: N = (30 + code)/13, a CG current of 1.9 mA and a CS device of 1150 um. S11 became -9.3 dB.
+- Run: hand-run AC, tt.
+
+## Test switch leakage of 0.093
+
+- Failed: `cs_leak` was 0.093 with 280 um test switches.
+- Cause: Ron of about 7 ohm against 1/(w Cc) of 80 ohm at 100 MHz.
+- Fix: 600 um switches. `cs_leak` is 0.044.
+- Run: `signoff sim ... trim --corner tt --samples 0`.
+
+## Trim pick away from the cancelling code
+
+- Failed: at tt the tester picks code 10 while the CG channel noise is smallest at code 6 at 500 MHz, and at codes 7 and 8 at 100 MHz.
+- Cause: the CG sink's output conductance shunts the input node. With a shunt R_k the ratio rule lands at N = k gm2 Rs (1 + Rin/R_k) while the noise cancels at N = k gm2 (Rs || R_k). The 8% gap fits R_k near 1.2 kohm. At 500 MHz the pole of the diode node also turns the CG path against the CS path, which makes the null shallow.
+- Fix attempt: the CG source was raised from 0.37 to 0.43 V, so the sink keeps 0.18 V of Vds. The gap stayed at 4 codes. The NF excess at the pick is 0.06 dB, within the 0.2 dB of the trim row, because NF falls gently with the code.
+- Run: `signoff sim ... trim --corner tt --samples 0` (`trim_code`, `cancel_code`).
+- Open: the CG sink's output resistance must rise (longer sink, more Vds) or the tester rule must use the sink's conductance.
+
+## Stack headroom at ss_cold
+
+- Failed: at ss_cold (1.71 V, -40 C) the CG device and its sink both sit at the edge of saturation (CG Vds 0.10 V with Vdsat 0.11 V, sink Vds 0.08 V), Rin rises and S11 reaches -6.9 dB.
+- Cause: the stack of sink degeneration (0.27 V), sink, CG, mirror Vsg (1.12 V at ss_cold), mirror degeneration and switch needs about 1.75 V, and the degeneration that keeps the noise figure in its limit at tt takes the margin.
+- Attempts, each with `signoff sim ... ac` and `noise` at tt and `ac` at ss_cold:
+  1. No mirror degeneration: ss_cold S11 -8.8 dB, but tt NF 5.07 dB.
+  2. 300 ohm mirror degeneration: tt NF 4.80 dB, ss_cold S11 -6.3 dB.
+  3. 435 ohm mirror degeneration and the CG source at 0.40 V: tt NF 4.75 dB, ss_cold S11 -6.9 dB.
+- Kept: 650 ohm mirror degeneration and the CG source at 0.43 V, which gives tt NF 4.50 dB. The s11 row is open at the slow corners.
