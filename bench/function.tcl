@@ -7,52 +7,6 @@ namespace eval function {
     variable startup_fraction 0.9
 }
 
-# Mean over each whole period from t=0, each step counted in the period holding its midpoint.
-# The tone's own ripple then drops out of a slow node such as vcmfb.
-proc function::period_means {times values period} {
-    set count [expr {int(floor([lindex $times end] / $period + 1e-9))}]
-    if {$count < 1} {
-        error "period_means: the run is shorter than one period"
-    }
-    set sums [lrepeat $count 0.0]
-    set spans [lrepeat $count 0.0]
-    foreach left [lrange $times 0 end-1] right [lrange $times 1 end] \
-            before [lrange $values 0 end-1] after [lrange $values 1 end] {
-        set index [expr {int(floor(0.5 * ($left + $right) / $period))}]
-        if {$index >= $count} {
-            continue
-        }
-        set step [expr {$right - $left}]
-        lset sums $index [expr {[lindex $sums $index] + 0.5 * ($before + $after) * $step}]
-        lset spans $index [expr {[lindex $spans $index] + $step}]
-    }
-    set means {}
-    foreach sum $sums span $spans {
-        if {$span <= 0} {
-            error "period_means: a period holds no samples"
-        }
-        lappend means [expr {$sum / $span}]
-    }
-    return $means
-}
-
-# First time the values reach the level, interpolated between samples.
-proc function::first_reach {times values level} {
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    if {$previous_value >= $level} {
-        return $previous_time
-    }
-    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
-        if {$v >= $level} {
-            return [expr {$previous_time + ($level - $previous_value) / ($v - $previous_value) * ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    error "first_reach: the values never reach $level"
-}
-
 # WAVEFORMS
 set columns [measure::read_columns [file join $dir function.data]]
 if {[llength $columns] != 5} {
@@ -69,7 +23,7 @@ set window_start [expr {$window_end - $function::window_periods * $period}]
 # COMMON-MODE SETTLING
 # Settled from the end of the last period whose mean lies beyond the band around the
 # window's; times count from the start of the supply ramp.
-set means [function::period_means $times $vcmfb $period]
+set means [measure::period_means $times $vcmfb $period]
 if {[llength $means] <= $function::window_periods} {
     error "function.tcl: the run holds [llength $means] periods, no more than the window"
 }
@@ -89,12 +43,12 @@ if {$settle_time > $window_start} {
 
 # POWER-UP
 # start-up ends when the supply current first reaches 90% of its settled value
-set current_means [function::period_means $times $current $period]
+set current_means [measure::period_means $times $current $period]
 set current_final [expr {[tcl::mathop::+ {*}[lrange $current_means end-[expr {$function::window_periods - 1}] end]] / $function::window_periods}]
 if {$current_final <= 0} {
     error "function.tcl: the settled supply current is $current_final A"
 }
-set startup_time [function::first_reach $times $current [expr {$function::startup_fraction * $current_final}]]
+set startup_time [measure::first_reach $times $current [expr {$function::startup_fraction * $current_final}]]
 
 # GAIN
 set input_amplitude [measure::tone $times $input $function::tone_hz $window_start $window_end]

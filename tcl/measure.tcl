@@ -316,3 +316,106 @@ proc measure::mean {times values t0 t1} {
     }
     return [expr {$area / ($t1 - $t0)}]
 }
+
+# Samples of a waveform: equal lengths, at least two, times never falling.
+proc measure::CheckSamples {times values what} {
+    if {[llength $times] != [llength $values]} {
+        error "$what: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "$what: fewer than 2 samples"
+    }
+    set previous [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        if {$t < $previous} {
+            error "$what: times are not sorted: $t follows $previous"
+        }
+        set previous $t
+    }
+}
+
+# Mean over each whole period from t=0, each step counted in the period holding its midpoint.
+# The tone's own ripple then drops out of a slow node such as vcmfb.
+proc measure::period_means {times values period} {
+    CheckSamples $times $values period_means
+    set count [expr {int(floor([lindex $times end] / $period + 1e-9))}]
+    if {$count < 1} {
+        error "period_means: the run is shorter than one period"
+    }
+    set sums [lrepeat $count 0.0]
+    set spans [lrepeat $count 0.0]
+    foreach left [lrange $times 0 end-1] right [lrange $times 1 end] \
+            before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        set index [expr {int(floor(0.5 * ($left + $right) / $period))}]
+        if {$index >= $count} {
+            continue
+        }
+        set step [expr {$right - $left}]
+        lset sums $index [expr {[lindex $sums $index] + 0.5 * ($before + $after) * $step}]
+        lset spans $index [expr {[lindex $spans $index] + $step}]
+    }
+    set means {}
+    foreach sum $sums span $spans {
+        if {$span <= 0} {
+            error "period_means: a period holds no samples"
+        }
+        lappend means [expr {$sum / $span}]
+    }
+    return $means
+}
+
+# First time the values reach the level, interpolated between samples.
+proc measure::first_reach {times values level} {
+    CheckSamples $times $values first_reach
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    if {$previous_value >= $level} {
+        return $previous_time
+    }
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$v >= $level} {
+            return [expr {$previous_time + ($level - $previous_value) / ($v - $previous_value) * ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    error "first_reach: the values never reach $level"
+}
+
+# Lines "TAG key value ..." of a log, as a dict from key to values; each line must hold
+# the same number of fields and exactly count keys must appear.
+proc measure::tagged_rows {log tag fields count} {
+    set rows [dict create]
+    foreach line [regexp -all -line -inline "^$tag\\s.*\$" $log] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $fields + 1} {
+            error "tagged_rows: garbled line: $line"
+        }
+        foreach word [lrange $words 2 end] {
+            Number $word "tagged_rows: $tag"
+        }
+        if {[dict exists $rows [lindex $words 1]]} {
+            error "tagged_rows: $tag gives key [lindex $words 1] twice"
+        }
+        dict set rows [lindex $words 1] [lrange $words 2 end]
+    }
+    if {[dict size $rows] != $count} {
+        error "tagged_rows: $tag has [dict size $rows] keys, not $count"
+    }
+    return $rows
+}
+
+# The key of the least value; the first key wins a tie.
+proc measure::lowest_key {keys values} {
+    if {![llength $keys] || [llength $keys] != [llength $values]} {
+        error "lowest_key: [llength $keys] keys and [llength $values] values"
+    }
+    foreach key $keys value $values {
+        set value [Number $value "lowest_key: $key"]
+        if {![info exists best_value] || $value < $best_value} {
+            set best_key $key
+            set best_value $value
+        }
+    }
+    return $best_key
+}

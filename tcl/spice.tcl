@@ -51,7 +51,7 @@ proc spice::value {log name} {
         error "value: [llength $lines] lines give $name, not 1"
     }
     set number [string trim [lindex [split [lindex $lines 0] =] 1]]
-    if {![string is double -strict $number] || $number != $number} {
+    if {![string is double -strict $number] || [catch {expr {abs($number) < Inf}} finite] || !$finite} {
         error "value: $name is not a number: $number"
     }
     return $number

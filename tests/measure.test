@@ -335,4 +335,192 @@ test mean-2.3 {unsorted times} -body {
     measure::mean {0 2 1 3} {0 1 2 3} 0 3
 } -returnCodes error -match glob -result {*not sorted*}
 
+# PERIOD_MEANS
+
+# Steps 2.9 to 3.4 and 5.8 to 6.1 cross a period edge and belong to the period of their
+# midpoint; 6.1 to 7 lies past the last whole period.
+set period_times {0 0.5 2.5 2.9 3.4 4 5.8 6.1 7}
+set period_values {2 4 -1 3 6 0 5 8 1}
+
+test period_means-1.1 {uneven steps, straddling steps counted by midpoint} -body {
+    lmap value [measure::period_means $period_times $period_values 3] {format %.6f $value}
+} -result {1.689655 3.281250}
+
+test period_means-1.2 {ripple drops out, ramp means rise by period} -body {
+    lassign [waveform {100e6 0.3 0.4} 30e-9] times ripple
+    set values [lmap t $times v $ripple {expr {$v + 0.1 * $t / 10e-9}}]
+    lmap value [measure::period_means $times $values 10e-9] {format %.3f $value}
+} -result {0.050 0.150 0.250}
+
+test period_means-1.3 {a run ending a hair short of a period edge keeps that period} -body {
+    lmap value [measure::period_means {0 0.6 1.2 2.0 2.9999999999} {1 1 3 5 5} 1.5] {format %.6f $value}
+} -result {1.500000 4.555556}
+
+test period_means-2.1 {run shorter than one period} -body {
+    measure::period_means {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*shorter than one period}
+
+test period_means-2.2 {a period without a step midpoint} -body {
+    measure::period_means {0 10} {0 1} 3
+} -returnCodes error -match glob -result {*a period holds no samples}
+
+test period_means-2.3 {more times than values} -body {
+    measure::period_means {0 1 2 3} {0 1} 3
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.4 {more values than times} -body {
+    measure::period_means {0 1 2 3} {0 1 2 3 4 5} 3
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.5 {nan sample} -body {
+    measure::period_means {0 1 2 3} {0 nan 1 2} 3
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.6 {garbled sample} -body {
+    measure::period_means {0 1 2 3} {0 1 2x 3} 3
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.7 {empty run} -body {
+    measure::period_means {} {} 3
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.8 {zero period} -body {
+    measure::period_means {0.0 1.0 2.0 3.0} {0 1 2 3} 0.0
+} -returnCodes error -match glob -result {*}
+
+test period_means-2.9 {unsorted times} -body {
+    measure::period_means {0 2 1 3} {1 1 1 1} 3
+} -returnCodes error -match glob -result {*}
+
+# FIRST_REACH
+
+test first_reach-1.1 {level reached between uneven samples} -body {
+    measure::first_reach {0 1 3 4} {0 0.2 1.0 1.4} 0.4
+} -match within -result {1.5 1e-12}
+
+test first_reach-1.2 {first of two rising crossings} -body {
+    measure::first_reach {0 1 2 3 4} {0 1 0 1 2} 0.25
+} -match within -result {0.25 1e-12}
+
+test first_reach-1.3 {level met exactly at a sample} -body {
+    measure::first_reach {0 1 3 4} {0 0.2 1.0 1.4} 1.0
+} -match within -result {3.0 1e-12}
+
+test first_reach-1.4 {first sample already at the level} -body {
+    measure::first_reach {1e-9 2e-9 3e-9} {0.9 0.2 1.0} 0.5
+} -result 1e-9
+
+test first_reach-1.5 {negative values on nanosecond steps} -body {
+    measure::first_reach {0 2e-9 5e-9} {-1 -0.5 0.5} 0
+} -match within -result {3.5e-9 1e-21}
+
+test first_reach-2.1 {level never reached} -body {
+    measure::first_reach {0 1 2} {0 0.4 0.3} 0.5
+} -returnCodes error -match glob -result {first_reach: the values never reach 0.5}
+
+test first_reach-2.2 {empty lists} -body {
+    measure::first_reach {} {} 0.5
+} -returnCodes error -match glob -result {*}
+
+test first_reach-2.3 {nan sample} -body {
+    measure::first_reach {0 1 2} {0 nan 1} 0.5
+} -returnCodes error -match glob -result {*}
+
+test first_reach-2.4 {more values than times} -body {
+    measure::first_reach {0 1 2} {0 1 2 3} 0.5
+} -returnCodes error -match glob -result {*}
+
+test first_reach-2.5 {more times than values} -body {
+    measure::first_reach {0 1 2 3} {0 0.2 1} 0.5
+} -returnCodes error -match glob -result {*}
+
+test first_reach-2.6 {unsorted times} -body {
+    measure::first_reach {0 2 1 3} {0 0.2 1 2} 0.5
+} -returnCodes error -match glob -result {*}
+
+# TAGGED_ROWS
+
+set trim_log {Circuit: * trim sweep
+trim_typical 0 1.5e-9 2.0e-9
+trim_typical_total 9 1 1
+trim_corner 0 1.75e-9
+trim_typical 1 1.25e-9 2.5e-9
+  trim_typical 7 1 1
+trim_corner 1 1.5e-9
+}
+
+test tagged_rows-1.1 {two values a key, longer tag and indented line left out} -body {
+    measure::tagged_rows $trim_log trim_typical 3 2
+} -result {0 {1.5e-9 2.0e-9} 1 {1.25e-9 2.5e-9}}
+
+test tagged_rows-1.2 {one value a key} -body {
+    measure::tagged_rows $trim_log trim_corner 2 2
+} -result {0 1.75e-9 1 1.5e-9}
+
+test tagged_rows-2.1 {line short of a value} -body {
+    measure::tagged_rows "trim_corner 0 1e-9\ntrim_corner 1\n" trim_corner 2 2
+} -returnCodes error -match glob -result {tagged_rows: garbled line: trim_corner 1}
+
+test tagged_rows-2.2 {line with a value too many} -body {
+    measure::tagged_rows "trim_corner 0 1e-9 2e-9\ntrim_corner 1 1e-9\n" trim_corner 2 2
+} -returnCodes error -match glob -result {tagged_rows: garbled line: trim_corner 0 1e-9 2e-9}
+
+test tagged_rows-2.3 {garbled value} -body {
+    measure::tagged_rows "trim_corner 0 1e-9\ntrim_corner 1 1e-9V\n" trim_corner 2 2
+} -returnCodes error -match glob -result {*trim_corner is not a finite number: "1e-9V"}
+
+test tagged_rows-2.4 {nan value} -body {
+    measure::tagged_rows "trim_typical 0 nan 1e-9\ntrim_typical 1 1e-9 1e-9\n" trim_typical 3 2
+} -returnCodes error -match glob -result {*trim_typical is not a finite number: "nan"}
+
+test tagged_rows-2.5 {fewer keys than asked} -body {
+    measure::tagged_rows $trim_log trim_typical 3 3
+} -returnCodes error -match glob -result {tagged_rows: trim_typical has 2 keys, not 3}
+
+test tagged_rows-2.6 {more keys than asked} -body {
+    measure::tagged_rows $trim_log trim_typical 3 1
+} -returnCodes error -match glob -result {tagged_rows: trim_typical has 2 keys, not 1}
+
+test tagged_rows-2.7 {tag absent} -body {
+    measure::tagged_rows $trim_log trim_hot 2 2
+} -returnCodes error -match glob -result {tagged_rows: trim_hot has 0 keys, not 2}
+
+test tagged_rows-2.8 {key given twice with different values} -body {
+    measure::tagged_rows "trim_corner 0 1e-9\ntrim_corner 1 2e-9\ntrim_corner 0 3e-9\n" trim_corner 2 2
+} -returnCodes error -match glob -result {*}
+
+# LOWEST_KEY
+
+test lowest_key-1.1 {least value in the middle} -body {
+    measure::lowest_key {0 1 2} {3.0 1.0 2.0}
+} -result 1
+
+test lowest_key-1.2 {unequal pair in both orders} -body {
+    list [measure::lowest_key {a b} {1.5 2.5}] [measure::lowest_key {a b} {2.5 1.5}]
+} -result {a b}
+
+test lowest_key-1.3 {numbers compared as numbers, not text} -body {
+    list [measure::lowest_key {p q} {10 9}] [measure::lowest_key {p q} {-0.1 -0.2}]
+} -result {q q}
+
+test lowest_key-1.4 {tie goes to the first key in either order} -body {
+    list [measure::lowest_key {3 7} {1.5 1.5}] [measure::lowest_key {7 3} {1.5 1.5}]
+} -result {3 7}
+
+test lowest_key-2.1 {no keys} -body {
+    measure::lowest_key {} {}
+} -returnCodes error -match glob -result {lowest_key: 0 keys and 0 values}
+
+test lowest_key-2.2 {more keys than values} -body {
+    measure::lowest_key {0 1 2} {1.0 2.0}
+} -returnCodes error -match glob -result {lowest_key: 3 keys and 2 values}
+
+test lowest_key-2.3 {nan value} -body {
+    measure::lowest_key {0 1} {1.0 nan}
+} -returnCodes error -match glob -result {lowest_key: 1 is not a finite number: "nan"}
+
+test lowest_key-2.4 {garbled value} -body {
+    measure::lowest_key {0 1} {1.0.0 2.0}
+} -returnCodes error -match glob -result {lowest_key: 0 is not a finite number: "1.0.0"}
+
 cleanupTests
