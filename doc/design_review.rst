@@ -40,7 +40,8 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
      - A test switch of ordinary size leaves the CS path live and moves the
        pick by up to 8 codes.
      - serious
-     - 600 um switches against 20 pF, Ron below 0.05/(w Cc) at 100 MHz.
+     - 600 um switches against 20 pF, Ron below 0.05/(w Cc) at 100 MHz at
+       tt. The slow corner still misses (doc/failures.md).
      - ``trim`` bench prints ``cs_leak`` and ``cancel_code`` beside
        ``trim_code`` at every corner and sample (CI)
    * - 5
@@ -93,6 +94,6 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
    * - 12
      - The diode-node pole can't reach 3 GHz with all unit gates on it.
      - minor
-     - Budget above 2 GHz. The degenerated mirror of this design puts the
-       pole near 1.2 GHz, which shows as the rise of NF at 862 MHz.
+     - Budget above 2 GHz. With the degenerated mirror of this design the
+       pole is estimated by hand near 1.2 GHz, and NF rises towards 862 MHz.
      - ``nf`` row at 862 MHz (CI)

@@ -47,10 +47,26 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Stack headroom at ss_cold
 
-- Failed: at ss_cold (1.71 V, -40 C) the CG device and its sink both sit at the edge of saturation (CG Vds 0.10 V with Vdsat 0.11 V, sink Vds 0.08 V), Rin rises and S11 reaches -6.9 dB.
-- Cause: the stack of sink degeneration (0.27 V), sink, CG, mirror Vsg (1.12 V at ss_cold), mirror degeneration and switch needs about 1.75 V, and the degeneration that keeps the noise figure in its limit at tt takes the margin.
-- Attempts, each with `signoff sim ... ac` and `noise` at tt and `ac` at ss_cold:
+- Failed: at ss_cold (1.71 V, -40 C) the CG device and its sink both sit at the edge of saturation (CG Vds 0.10 V with Vdsat 0.11 V, sink Vds 0.08 V). Rin rises and S11 reaches -4.38 dB. At ss_hot S11 also misses -8 dB.
+- Cause: the stack of sink degeneration (0.27 V), sink, CG, mirror Vsg (1.12 V at ss_cold), mirror degeneration and switch needs about 1.75 V, and the degeneration that keeps the noise figure near its limit at tt takes the margin.
+- Attempts, each with `signoff sim` of `ac` and `noise` at tt and `ac` at ss_cold:
   1. No mirror degeneration: ss_cold S11 -8.8 dB, but tt NF 5.07 dB.
   2. 300 ohm mirror degeneration: tt NF 4.80 dB, ss_cold S11 -6.3 dB.
   3. 435 ohm mirror degeneration and the CG source at 0.40 V: tt NF 4.75 dB, ss_cold S11 -6.9 dB.
-- Kept: 650 ohm mirror degeneration and the CG source at 0.43 V, which gives tt NF 4.50 dB. The s11 row is open at the slow corners.
+  4. Mirror switches of twice the width: ss_cold S11 -5.0 dB, tt NF 4.62 dB, because the switch's own resistance was part of the degeneration.
+  5. That and a 140 um CG device: ss_cold S11 -5.0 dB, tt Rin 90 ohm and NF 4.61 dB.
+- Kept: 650 ohm mirror degeneration, 10 um switches and the CG source at 0.43 V. `signoff run signoff/codina.toml` gives S11 -9.19 dB at tt and -4.38 dB at ss_cold. The s11 row stays open.
+
+## Noise figure over the limit at ss_hot and tt
+
+- Failed: NF reaches 5.06 dB at ss_hot and 4.52 dB at tt (`signoff run signoff/codina.toml`).
+- Cause: at tt and 100 MHz the CS devices give 0.56 of F - 1 in channel noise and 0.27 in flicker noise, the sink 0.37 and the mirror about 0.5, against a plan budget of 1.12 in all. The CS term follows gamma/(k N) and the sink and mirror terms follow I1/V, where V is the voltage that the degeneration may take. N, I1 and the CS width are held by the S11 row and the power row, since the CS gate capacitance seen at the pin grows as N over the CS fT, and the excess-current rule ties the CS current density to I1. The breakdown is from a single-frequency .noise of the noise bench deck with per-device contributions.
+- Attempts: the mirror and headroom variants above, and a 100 ohm M5 degeneration in place of 140 ohm (tt NF 4.50 to 4.52 dB, kept because 140 ohm put M5 in triode at ss_cold, code 15, with 2 dB of CM loop gain).
+- Open: the noise needs either more headroom at the slow corners or a change of the power split, which the next release takes up.
+
+## Test switch leakage at the slow corners
+
+- Failed: `cs_leak` is 0.067 at ss_cold, above the 0.05 that keeps the pick on the cancelling code, while it is 0.044 at tt.
+- Cause: the 600 um switch has less overdrive at the slow corner.
+- Run: `signoff sim signoff/codina.toml trim --corner ss_cold --samples 0`.
+- Open: the trim row is still met there (0.03 dB), so the switch is left for the next release.
