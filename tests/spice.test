@@ -87,10 +87,10 @@ test value-2.7 {infinity} -body {
 # ENVIRONMENT
 
 test environment-1.1 {set variable} -body {
-    with_environment CODINA_SPICE_TEST /tmp/signoff {
+    with_environment CODINA_SPICE_TEST run/folder {
         spice::environment CODINA_SPICE_TEST
     }
-} -result /tmp/signoff
+} -result run/folder
 
 test environment-2.1 {unset variable} -body {
     with_environment CODINA_SPICE_TEST <unset> {
