@@ -2,7 +2,7 @@
 .subckt cmfb outp outn dp dn vcmfb vcmgate vbtail vdd vss
 
 * INPUT PAIRS
-* each pair sits in its own well tied to its tail, which saves the body effect in 0.15 V of headroom
+* each pair sits in its own well tied to its tail, which saves the body effect where the tail has little headroom
 xmta ta vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xma1 ya outp ta ta sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xma2 vcmfb dp ta ta sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

@@ -10,7 +10,7 @@ cbpp gp vss 0.2p
 cbpn gn vss 0.2p
 
 * GATE BIAS
-* 22 kohm against 20 pF puts the high-pass corner near 360 kHz
+* 23 kohm against 20 pF puts the high-pass corner near 340 kHz
 xrgp gp vbcs vss sky130_fd_pr__res_high_po w=0.35 l=23 m=1
 xrgn gn vbcs vss sky130_fd_pr__res_high_po w=0.35 l=23 m=1
 

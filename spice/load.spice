@@ -1,7 +1,7 @@
 * Differential output load
 .subckt load outp outn vss
 
-* 2 kohm across the outputs, carries no DC
+* 2.2 kohm across the outputs, carries no DC
 xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=8.5 m=1
 
 .ends load

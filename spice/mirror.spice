@@ -13,9 +13,9 @@ xi3p b3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xi3n b3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P SIDE, CG DRAIN dp TO OUTPUT outn
-* unit: switch from vdd, degeneration, then w=10 l=0.15 at 150 uA and about 0.4 V of overdrive
-* high overdrive with light degeneration keeps the dp pole near 2 GHz at the least mirror noise
-* each switch is in the source so it sees the full supply as Vsg and drops about 20 mV
+* unit: switch from vdd, 550 ohm, then w=10 l=0.15 at 146 uA and about 0.4 V of overdrive
+* high overdrive and degeneration take the headroom that the mirror noise needs
+* each switch is in the source so it sees the whole supply as Vsg, and its 50 mV adds to the degeneration
 xsdp adp vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=13 mult=13
 xrdp adp rdp vdd sky130_fd_pr__res_high_po w=2.85 l=3.6 m=13 mult=13
 xmdp dp dp rdp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=13 mult=13

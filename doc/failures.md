@@ -20,7 +20,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 - Failed: NF at tt was 5.1 dB at 100 MHz and 5.8 dB at 1 GHz. At 300 MHz the mirror diodes gave 0.87 of F - 1 and the CS devices 0.58, against 0.55 and 0.25 in the plan's budget.
 - Cause: the short-channel devices show a channel noise factor near 1.5, and an undegenerated diode at 0.28 V of overdrive has gm/I near 9. A drain-side PMOS switch also dropped 0.29 V, because its body at vdd raised its threshold.
-- Fix: each mirror unit is a series switch at the supply, a 650 ohm res_high_po and a 10 um device at about 0.4 V of overdrive. The switch in the source sees the whole supply as Vsg and drops about 20 mV.
+- Fix: each mirror unit is a series switch at the supply, a 550 ohm res_high_po and a 10 um device at about 0.4 V of overdrive. The switch in the source sees the whole supply as Vsg and drops about 50 mV, which adds to the degeneration.
 - Run: hand-run .noise at 300 MHz, tt, with per-device contributions.
 
 ## S11 of -7.4 dB at 862 MHz
@@ -51,11 +51,11 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Cause: the stack of sink degeneration (0.27 V), sink, CG, mirror Vsg (1.12 V at ss_cold), mirror degeneration and switch needs about 1.75 V, and the degeneration that keeps the noise figure near its limit at tt takes the margin.
 - Attempts, each with `signoff sim` of `ac` and `noise` at tt and `ac` at ss_cold:
   1. No mirror degeneration: ss_cold S11 -8.8 dB, but tt NF 5.07 dB.
-  2. 300 ohm mirror degeneration: tt NF 4.80 dB, ss_cold S11 -6.3 dB.
+  2. 320 ohm mirror degeneration: tt NF 4.80 dB, ss_cold S11 -6.3 dB.
   3. 435 ohm mirror degeneration and the CG source at 0.40 V: tt NF 4.75 dB, ss_cold S11 -6.9 dB.
   4. Mirror switches of twice the width: ss_cold S11 -5.0 dB, tt NF 4.62 dB, because the switch's own resistance was part of the degeneration.
   5. That and a 140 um CG device: ss_cold S11 -5.0 dB, tt Rin 90 ohm and NF 4.61 dB.
-- Kept: 650 ohm mirror degeneration, 10 um switches and the CG source at 0.43 V. `signoff run signoff/codina.toml` gives S11 -9.19 dB at tt and -4.38 dB at ss_cold. The s11 row stays open.
+- Kept: 550 ohm mirror degeneration, 10 um switches and the CG source at 0.43 V. `signoff run signoff/codina.toml` gives S11 -9.19 dB at tt and -4.38 dB at ss_cold. The s11 row stays open.
 
 ## Noise figure over the limit at ss_hot and tt
 
