@@ -24,15 +24,20 @@ proc measure::Gcd {a b} {
 
 # WRDATA FILES
 
-proc measure::read_columns {path} {
+proc measure::read_text {path who} {
     if {[catch {open $path r} channel]} {
-        error "read_columns: cannot open $path: $channel"
+        error "$who: cannot open $path: $channel"
     }
     set failed [catch {read $channel} text]
     catch {close $channel}
     if {$failed} {
-        error "read_columns: cannot read $path: $text"
+        error "$who: cannot read $path: $text"
     }
+    return $text
+}
+
+proc measure::read_columns {path} {
+    set text [read_text $path read_columns]
 
     set rows {}
     set line_number 0

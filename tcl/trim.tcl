@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval trim {
     variable codes 16
     variable rin_low 20.0
@@ -5,15 +7,6 @@ namespace eval trim {
 }
 
 # ROW CHECKS
-
-# Accept plain decimal text only: expr reads "08" as bad octal and "0x10" as hex.
-proc trim::Number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || [scan $text %g value] != 1 || !(abs($value) < Inf)} {
-        error "$what is not a finite number: \"$text\""
-    }
-    return $value
-}
 
 proc trim::CheckRow {fields} {
     variable codes
@@ -26,7 +19,7 @@ proc trim::CheckRow {fields} {
     }
     set row [list $code]
     foreach name {gt_re gt_im gc_re gc_im} text [lrange $fields 1 end] {
-        lappend row [Number $text "code $code $name"]
+        lappend row [measure::Number $text "code $code $name"]
     }
     return $row
 }
@@ -34,14 +27,7 @@ proc trim::CheckRow {fields} {
 # TABLE FILE
 
 proc trim::read_table {path} {
-    if {[catch {open $path r} channel]} {
-        error "read_table: cannot open $path: $channel"
-    }
-    set failed [catch {read $channel} text]
-    catch {close $channel}
-    if {$failed} {
-        error "read_table: cannot read $path: $text"
-    }
+    set text [measure::read_text $path read_table]
 
     set rows {}
     set line_number 0
@@ -86,8 +72,8 @@ proc trim::pick {rows rin rs} {
     variable codes
     variable rin_low
     variable rin_high
-    set rin [Number $rin "pick: Rin"]
-    set rs [Number $rs "pick: Rs"]
+    set rin [measure::Number $rin "pick: Rin"]
+    set rs [measure::Number $rs "pick: Rs"]
     if {$rs <= 0} {
         error "pick: Rs must be above 0 ohm, not $rs"
     }
