@@ -1,4 +1,3 @@
-# Common-mode loop stability at trim codes 0 and 15, by Tian's double injection at the cmfb break
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl spice.tcl]

@@ -1,5 +1,3 @@
-# Gain of the tone once the common-mode loop has settled, and the power-up before it
-
 namespace eval function {
     variable tone_hz 100e6
     variable window_periods 20

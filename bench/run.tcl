@@ -1,4 +1,3 @@
-# Runs a bench at the corner's own 27 C trim code: the tester's fixture first, then the measurement.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl trim.tcl]
