@@ -16,9 +16,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Fix: W = 40 um pairs in weak inversion, each in its own well tied to its tail.
 - Run: hand-run operating point, tt.
 
-## Noise figure 5.1 to 5.8 dB with the planned mirror
+## Noise figure 5.1 to 5.8 dB with the first mirror
 
-- Failed: NF at tt was 5.1 dB at 100 MHz and 5.8 dB at 1 GHz. At 300 MHz the mirror diodes gave 0.87 of F - 1 and the CS devices 0.58, against 0.55 and 0.25 in the plan's budget.
+- Failed: NF at tt was 5.1 dB at 100 MHz and 5.8 dB at 1 GHz. At 300 MHz the mirror diodes gave 0.87 of F - 1 and the CS devices 0.58, against 0.55 and 0.25 in the noise budget.
 - Cause: the short-channel devices show a channel noise factor near 1.5, and an undegenerated diode at 0.28 V of overdrive has gm/I near 9. A drain-side PMOS switch also dropped 0.29 V, because its body at vdd raised its threshold.
 - Fix: each mirror unit is a series switch at the supply, a 550 ohm res_high_po and a 10 um device at about 0.4 V of overdrive. The switch in the source sees the whole supply as Vsg and drops about 50 mV, which adds to the degeneration.
 - Run: hand-run .noise at 300 MHz, tt, with per-device contributions.
@@ -60,7 +60,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 ## Noise figure over the limit at ss_hot and tt
 
 - Failed: NF reaches 5.06 dB at ss_hot and 4.52 dB at tt (`signoff run signoff/codina.toml`).
-- Cause: at tt and 100 MHz the CS devices give 0.56 of F - 1 in channel noise and 0.27 in flicker noise, the sink 0.37 and the mirror about 0.5, against a plan budget of 1.12 in all. The CS term follows gamma/(k N) and the sink and mirror terms follow I1/V, where V is the voltage that the degeneration may take. N, I1 and the CS width are held by the S11 row and the power row, since the CS gate capacitance seen at the pin grows as N over the CS fT, and the excess-current rule ties the CS current density to I1. The breakdown is from a single-frequency .noise of the noise bench deck with per-device contributions.
+- Cause: at tt and 100 MHz the CS devices give 0.56 of F - 1 in channel noise and 0.27 in flicker noise, the sink 0.37 and the mirror about 0.5, against a budget of 1.12 in all. The CS term follows gamma/(k N) and the sink and mirror terms follow I1/V, where V is the voltage that the degeneration may take. N, I1 and the CS width are held by the S11 row and the power row, since the CS gate capacitance seen at the pin grows as N over the CS fT, and the excess-current rule ties the CS current density to I1. The breakdown is from a single-frequency .noise of the noise bench deck with per-device contributions.
 - Attempts: the mirror and headroom variants above, and a 100 ohm M5 degeneration in place of 140 ohm (tt NF 4.50 to 4.52 dB, kept because 140 ohm put M5 in triode at ss_cold, code 15, with 2 dB of CM loop gain).
 - Open: the noise needs either more headroom at the slow corners or a change of the power split, which the next release takes up.
 
