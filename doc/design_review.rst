@@ -32,8 +32,10 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
      - NF falls steadily towards code 0, so a pick at code 11 or above
        misses the trim row.
      - serious
-     - M5 is degenerated (140 ohm). The simulated slope is the other way:
-       NF falls towards code 15 because the CS noise falls with N.
+     - M5 is degenerated (100 ohm). On the schematic at tt the slope is the
+       other way (``signoff sim signoff/codina.toml trim --corner tt``):
+       NF falls from 4.49 dB at code 0 to 4.24 dB at code 15, because the CS
+       noise falls with N.
      - ``trim`` and ``trim_mismatch`` rows; the ``trim`` bench prints
        ``best_code`` and the NF at codes 0, 8 and 15 (CI)
    * - 4

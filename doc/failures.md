@@ -60,9 +60,16 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 ## Noise figure over the limit at ss_hot and tt
 
 - Failed: NF reaches 5.06 dB at ss_hot and 4.52 dB at tt (`signoff run signoff/codina.toml`).
-- Cause: at tt and 100 MHz the CS devices give 0.56 of F - 1 in channel noise and 0.27 in flicker noise, the sink 0.37 and the mirror about 0.5, against a budget of 1.12 in all. The CS term follows gamma/(k N) and the sink and mirror terms follow I1/V, where V is the voltage that the degeneration may take. N, I1 and the CS width are held by the S11 row and the power row, since the CS gate capacitance seen at the pin grows as N over the CS fT, and the excess-current rule ties the CS current density to I1. The breakdown is from a single-frequency .noise of the noise bench deck with per-device contributions.
-- Attempts: the mirror and headroom variants above, and a 100 ohm M5 degeneration in place of 140 ohm (tt NF 4.50 to 4.52 dB, kept because 140 ohm put M5 in triode at ss_cold, code 15, with 2 dB of CM loop gain).
+- Cause: at tt and 100 MHz the CS devices give 0.56 of F - 1 in channel noise and 0.27 in flicker noise, the sink 0.37 and the mirror about 0.5, against a budget of 1.12 in all. The CS term follows gamma/(k N) and the sink and mirror terms follow I1/V, where V is the voltage that the degeneration may take. N, I1 and the CS width are held by the S11 row and the power row, since the CS gate capacitance seen at the pin grows as N over the CS fT, and the excess-current rule ties the CS current density to I1. The breakdown is from a hand-run single-frequency .noise of the noise bench deck at tt, with per-device contributions.
+- Attempts: the mirror and headroom variants above, and 140 ohm of M5 degeneration in place of 70 ohm, which gave tt NF 4.50 dB but failed as the next entry says.
 - Open: the noise needs either more headroom at the slow corners or a change of the power split, which the next release takes up.
+
+## CM loop without gain at ss_cold, code 15
+
+- Failed: with 140 ohm under M5 the CM loop had 2 dB of DC loop gain at ss_cold, code 15, and the outputs sat 68 mV above the diode level.
+- Cause: about 2.6 mA through M5 dropped 0.41 V in its degeneration, and M5 went into triode (Vds 67 mV against Vdsat 110 mV).
+- Fix: 100 ohm and a 400 um M5. The loop gain at that point is 26.9 dB and the margin 67.6 deg, while tt NF moved from 4.50 to 4.52 dB.
+- Run: `signoff sim signoff/codina.toml cmloop --corner ss_cold` and `noise --corner tt`.
 
 ## Test switch leakage at the slow corners
 
