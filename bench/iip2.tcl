@@ -15,8 +15,5 @@ set fund [expr {sqrt($low * $high)}]
 puts "iip2_dbm = [format %.2f [measure::intercept_dbm $tone_pin_dbm $fund $product 2]]"
 
 # COMMON-MODE SHIFT
-if {[lindex $times 0] != 0} {
-    error "iip2.tcl: the waveforms start at [lindex $times 0] s, not at the quiet operating point"
-}
-set shift [expr {1000 * ([measure::mean $times $vcmfb $window_start $window_stop] - [lindex $vcmfb 0])}]
+set shift [expr {1000 * [measure::shift_from_start $times $vcmfb $window_start $window_stop]}]
 puts "vcmfb_shift_mv = [format %.3f $shift]"

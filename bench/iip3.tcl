@@ -20,8 +20,5 @@ set upper [measure::intercept_dbm $tone_pin_dbm $upper_fund $upper_product 3]
 puts "iip3_dbm = [format %.2f [measure::worst_intercept [list $lower $upper]]]"
 
 # COMMON-MODE SHIFT
-if {[lindex $times 0] != 0} {
-    error "iip3.tcl: the waveforms start at [lindex $times 0] s, not at the quiet operating point"
-}
-set shift [expr {1000 * ([measure::mean $times $vcmfb $window_start $window_stop] - [lindex $vcmfb 0])}]
+set shift [expr {1000 * [measure::shift_from_start $times $vcmfb $window_start $window_stop]}]
 puts "vcmfb_shift_mv = [format %.3f $shift]"

@@ -424,3 +424,11 @@ proc measure::lowest_key {keys values} {
     }
     return $best_key
 }
+
+# Mean over the window less the first sample, which must be the quiet operating point at t=0.
+proc measure::shift_from_start {times values t0 t1} {
+    if {[lindex $times 0] != 0} {
+        error "shift_from_start: the samples start at [lindex $times 0] s, not at 0"
+    }
+    return [expr {[mean $times $values $t0 $t1] - [lindex $values 0]}]
+}

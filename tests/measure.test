@@ -523,4 +523,16 @@ test lowest_key-2.4 {garbled value} -body {
     measure::lowest_key {0 1} {1.0.0 2.0}
 } -returnCodes error -match glob -result {lowest_key: 0 is not a finite number: "1.0.0"}
 
+test shift_from_start-1.1 {window mean above the quiet start} -body {
+    format %.6f [measure::shift_from_start {0 1 2 3} {1 1 3 3} 2 3]
+} -result 2.000000
+
+test shift_from_start-1.2 {a fall is negative} -body {
+    format %.6f [measure::shift_from_start {0 1 2 3} {3 3 1 1} 2 3]
+} -result -2.000000
+
+test shift_from_start-2.1 {samples that do not start at 0} -body {
+    measure::shift_from_start {1 2 3} {1 1 1} 2 3
+} -returnCodes error -match glob -result {*not at 0*}
+
 cleanupTests
