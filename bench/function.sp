@@ -15,6 +15,9 @@ alter @vsig[sin] = [ 0 $&emf 100e6 1e-6 ]
 
 * POWER-UP AND TONE
 save i(vdd) v(xlna.vcmfb) v(inp) v(inn) v(outp) v(outn)
+* Trapezoidal integration stalls on ringing near 0.83 us of the ramp at ss_cold, so the
+* ramp runs with Gear's method.
+option method=gear
 tran 100p 10u 0 100p uic
 let supply_current = -i(vdd)
 set wr_singlescale

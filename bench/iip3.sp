@@ -14,7 +14,7 @@ let depth = 2*tone_peak
 alter @vsig[am] = [ 0 0 $&depth $&offset $&carrier 0 ]
 
 * WINDOW
-* The tones shift the CS gates, which return to their bias through 22 kohm and 20 pF (0.44 us),
+* The tones shift the CS gates, which return to their bias through 11.5 kohm and 40 pF (0.46 us),
 * and vcmfb follows, so the window opens at 2 us. It holds four common periods of 25 ns.
 set window_start = 2e-6
 set window_stop = 2.1e-6

@@ -16,6 +16,9 @@ alter @vdd[pwl] = [ 0 0 1e-6 $&supply ]
 * POWER-UP
 * the tone source stays at its DC value of 0 V
 save v(vdd) i(vdd) v(xlna.vcmfb)
+* Gear's method, as in the function bench, where trapezoidal integration stalls on ringing
+* during the ramp at ss_cold
+option method=gear
 tran 1n 12u 0 1n uic
 let supply_current = -i(vdd)
 let supply_power = v(vdd) * supply_current

@@ -44,6 +44,22 @@ set setup [list ".param code=$code test=0" ".control" "alterparam vdd=1.8" "rese
 lappend setup "let sample_check = v(xlna.xcg.sp)" "print sample_check"
 lappend setup "alterparam vdd=$corner_vdd" "reset" "option temp=$corner_temp" ".endc"
 set body "[join $setup \n]\n[slurp [file join $root bench $bench.sp]]"
+
+# DEVICE PROBES
+# Benches name the CG device and its sink by placeholders, since an extracted cg_pair holds
+# one instance a finger under names of its own.
+set cells [slurp [environment SIGNOFF_NETLIST]]
+set probe {m.xlna.xcg.%s.msky130_fd_pr__nfet_01v8}
+set noise_lines {"let cg_noise_squared = 0"}
+foreach {drain source} {dp inp dn inn} {
+    foreach name [devices $cells cg_pair $drain vbcg $source] {
+        lappend noise_lines "let finger = \"onoise.[format $probe $name]\"" "let cg_noise_squared = cg_noise_squared + finger^2"
+    }
+}
+set body [string map [list \
+    CG_DEVICE [format $probe [lindex [devices $cells cg_pair dp vbcg inp] 0]] \
+    SINK_DEVICE [format $probe [lindex [devices $cells cg_pair inp vbsink sp] 0]] \
+    CG_NOISE_LINES [join $noise_lines \n]] $body]
 set log [simulate [environment SIGNOFF_DIR] $bench [deck "Codina $bench at code $code" $header $body]]
 set check [value $log sample_check]
 if {abs($check - $tester_check) > 1e-9 * abs($tester_check)} {

@@ -16,9 +16,8 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   option temp=27
   noise v(outp,outn) vsig lin 1 500meg 500meg 1
-  let cg_p = "onoise.m.xlna.xcg.xm1p.msky130_fd_pr__nfet_01v8"
-  let cg_n = "onoise.m.xlna.xcg.xm1n.msky130_fd_pr__nfet_01v8"
-  let cg_noise = sqrt(cg_p^2 + cg_n^2)
+  CG_NOISE_LINES
+  let cg_noise = sqrt(cg_noise_squared)
   echo trim_typical $step $&inoise_spectrum $&cg_noise
 end
 

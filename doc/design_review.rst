@@ -99,3 +99,65 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
      - Budget above 2 GHz. With the degenerated mirror of this design the
        pole is estimated by hand near 1.2 GHz, and NF rises towards 862 MHz.
      - ``nf`` row at 862 MHz (CI)
+
+Second round
+------------
+
+The plan for corners, headroom and layout was reviewed the same way after
+the first release. Rows 13 to 18 keep its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Growing M2 for flicker takes the pin to about 4.2 pF per side and
+       S11 to -6.1 dB at 862 MHz.
+     - serious
+     - M2 is sized from the pin budget (950 um), and k rises through a
+       40 pF Cc with its bottom plate on the gate side. The test switch
+       shrank to 400 um for the same budget (doc/failures.md).
+     - ``s11`` row at every corner on the extracted core, ``nf`` row at
+       100 MHz (CI); ``make noise-breakdown`` gives the flicker share
+   * - 14
+     - The diode-node pole is about 1.1 GHz and falls with more
+       degeneration, so the uncancelled CG share grows at 862 MHz.
+     - serious
+     - The gate line is bypassed to dp by Cb, and the mirror keeps
+       10 um units with 550 ohm.
+     - ``ac`` bench prints ``diode_pole_ghz`` at every corner; ``nf`` row
+       at 862 MHz (CI)
+   * - 15
+     - At ss_cold the level shift is spent three times over.
+     - serious
+     - The stack is written as a table at ss_cold and ss_hot
+       (doc/headroom.md), and the shift goes first to the CG device's Vds.
+     - ``s11`` row at ss_cold and ss_hot; the ``ac`` bench prints every
+       stack element and the CG device's Vds and Vdsat (CI)
+   * - 16
+     - A shift sink on vbsink leaves saturation at ss_cold.
+     - serious
+     - The shift sinks have their own bias line vbshift from a replica
+       with 0.1 V of degeneration.
+     - ``ac`` bench prints ``vshift_v`` at every corner; ``s11`` row (CI)
+   * - 17
+     - The noise budget is short at ff_hot, 4.55 to 4.7 dB on the
+       schematic.
+     - serious
+     - The sink degeneration was sized with the shift's headroom, and three
+       more levers were tried (doc/failures.md). The ``nf`` row stays open
+       at ff_hot and ss_hot.
+     - ``nf`` row at ff_hot (CI), listed in ``signoff/pending``
+   * - 18
+     - The shift corner, the S11 of the first release and the gap between
+       picked and cancelling code need figures.
+     - minor
+     - Rsh and Cb put the shift corner near 1.2 MHz. The ``ac`` bench
+       prints Re and Im of Zin at 48, 100, 500 and 862 MHz.
+     - ``ac`` and ``trim`` benches (``cancel_code`` beside
+       ``trim_code``) (CI)

@@ -14,7 +14,8 @@ xmb2 vcmfb dn tb tb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41
 * vcmfb rises when the output common mode rises above the diode level
 xml1 ya ya vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xml2 vcmfb ya vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xccomp vcmfb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+* 3.6 pF sets the dominant pole on vcmfb, 55 deg of margin at ss_cold on the extracted core
+xccomp vcmfb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 
 * SINKS
 * the top level ties vcmgate to vcmfb, and the stability bench breaks the loop there

@@ -3,10 +3,10 @@
 
 xcg inp inn dp dn vbcg vbsink vss cg_pair
 xcs inp inn outp outn vbcs vbcas test vss cs_pair
-xmir dp dn outp outn trim0 trim1 trim2 trim3 vdd vss mirror
+xmir dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd vss mirror
 xload outp outn vss load
 xcm outp outn dp dn vcmfb vcmfb vbtail vdd vss cmfb
-xbias iref vbsink vbcg vbcs vbcas vbtail vdd vss bias
+xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd vss bias
 
 * WIRE LOADS
 * 0.1 fF/um on the routes between blocks
@@ -19,6 +19,7 @@ cwoutn outn vss 40f
 cwcmfb vcmfb vss 10f
 cwbcg vbcg vss 15f
 cwbsink vbsink vss 15f
+cwbshift vbshift vss 15f
 cwbcs vbcs vss 20f
 cwbcas vbcas vss 20f
 cwbtail vbtail vss 10f

@@ -1,5 +1,5 @@
 namespace eval spice {
-    namespace export environment slurp spit simulate value
+    namespace export environment slurp spit simulate value devices
 }
 
 proc spice::environment {name} {
@@ -55,4 +55,43 @@ proc spice::value {log name} {
         error "value: $name is not a number: $number"
     }
     return $number
+}
+
+# Instances of a MOS device inside one subcircuit, found by their drain, gate and source nets
+# with drain and source taken either way round. An extracted netlist holds one instance a
+# finger, under new names, so probes are built from this list rather than from the schematic.
+proc spice::devices {text cell drain gate source} {
+    set inside 0
+    set found 0
+    set names {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $fields 0]
+        if {$first eq ".subckt" && [lindex $fields 1] eq [string tolower $cell]} {
+            set inside 1
+            incr found
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] ne "x" || ![string match *fet_* [lindex $fields 5]]} {
+            continue
+        }
+        lassign [lrange $fields 1 3] d g s
+        if {$g eq $gate && (($d eq $drain && $s eq $source) || ($d eq $source && $s eq $drain))} {
+            lappend names $first
+        }
+    }
+    if {$found != 1} {
+        error "devices: $found definitions of $cell, not 1"
+    }
+    if {![llength $names]} {
+        error "devices: no device in $cell between $drain and $source with its gate on $gate"
+    }
+    return $names
 }

@@ -158,5 +158,33 @@ test simulate-2.6 {missing run directory} -body {
     spice::simulate [run_file no_such_directory] divider "* divider\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
 } -returnCodes error -match glob -result {couldn't open*no_such_directory*}
 
+# DEVICES
+
+set extracted [spice::slurp [file join $test_directory cases devices_extracted.spice]]
+
+test devices-1.1 {fingers in either orientation, other cells ignored} -body {
+    spice::devices $extracted cg_pair dp vbcg inp
+} -result {x0 x17}
+
+test devices-1.2 {the other half} -body {
+    spice::devices $extracted cg_pair dn vbcg inn
+} -result {x5}
+
+test devices-1.3 {schematic instance, case folded} -body {
+    spice::devices ".SUBCKT cg_pair inp dp\nxm1p dp vbcg inp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15\n.ends\n" cg_pair dp vbcg inp
+} -result {xm1p}
+
+test devices-2.1 {gate on another net finds nothing} -body {
+    spice::devices $extracted cg_pair inp vbcg sp
+} -returnCodes error -result {devices: no device in cg_pair between inp and sp with its gate on vbcg}
+
+test devices-2.2 {missing cell} -body {
+    spice::devices $extracted cs_pair dp vbcg inp
+} -returnCodes error -result {devices: 0 definitions of cs_pair, not 1}
+
+test devices-2.3 {resistor with matching nets is no device} -body {
+    spice::devices $extracted cg_pair sp vss vss
+} -returnCodes error -result {devices: no device in cg_pair between sp and vss with its gate on vss}
+
 file delete -force $run_directory
 cleanupTests

@@ -1,0 +1,38 @@
+* CG pair input resistance at 100 MHz, diode nodes loaded by the mirror at code 8
+.include $ROOT/spice/mirror.spice
+.include $ROOT/spice/bias.spice
+
+* SUPPLY, REFERENCE AND TRIM CODE 8
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+vtrim3 trimdrv3 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trimdrv3 trim3 1k
+
+* SOURCE
+vsig sigp sign dc 0 ac 1
+rsp sigp boardp 50
+rsn sign boardn 50
+ccp boardp inp 1n
+ccn boardn inn 1n
+rsigdc sign 0 1g
+
+* BLOCKS
+xdut inp inn dp dn vbcg vbsink 0 cg_pair
+xmir dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd 0 mirror
+xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
+
+* CM LOOP
+* the mirror outputs sit at the diode-node voltage, where the loop holds them
+eoutn outn 0 dp 0 1
+eoutp outp 0 dn 0 1
+
+.control
+ac lin 1 100meg 100meg
+let zin = v(boardp,boardn) / (-i(vsig))
+let rin_ohm = real(zin)
+print rin_ohm
+.endc
+.end

@@ -1,0 +1,1021 @@
+# Run in Magic batch from the project root; every coordinate below is in microns.
+snap internal
+set output_dir [file normalize build/layout]
+file mkdir $output_dir
+
+# DRAWING HELPERS
+
+proc um {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc area {x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+# A kit device with its generator's defaults and the given overrides. The generators draw at
+# the origin of the cell being edited and clear what it held, so every device but the load's
+# resistor is drawn in a cell of its own by part and placed by place.
+proc device {generator overrides} {
+    area 0 0 0 0
+    set parameters [dict merge [sky130::${generator}_defaults] $overrides]
+    sky130::${generator}_draw $parameters
+}
+
+proc part {cell generator overrides} {
+    load $cell -silent
+    device $generator $overrides
+    return $cell
+}
+
+# An instance of a cell with its origin at (x, y) in the cell being edited
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# The kit's nfet generator spaces fingers shorter than 0.185 um as if they were that long.
+proc finger_pitch {length} {
+    set half [expr {round(max($length, 0.185) * 100) / 200.0}]
+    return [expr {2 * $half + 0.29}]
+}
+
+proc strap {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc write_cell {cell} {
+    global output_dir
+    select top cell
+    gds write [file join $output_dir $cell.gds]
+}
+
+# LOAD
+# one straight 1.41 um resistor, outp at the top, outn at the bottom, its guard ring on vss
+proc draw_load {} {
+    load load -silent
+    device sky130_fd_pr__res_high_po_1p41 {l 8.5 viagt 100 viagb 100}
+    pin outp metal1 -0.6 5.0 0.6 6.2
+    pin outn metal1 -0.6 -6.2 0.6 -5.0
+    pin vss metal1 -1.2 6.8 1.2 7.0
+    write_cell load
+}
+
+# CG PAIR
+# p half mirrored on the left of the n half; each half stacks the CG device, the sink and the
+# degeneration row, and neighbouring guard rings share their lines
+
+# Half sizes of the guard ring's centre line. The generator leaves the ring in FIXED_BBOX, which
+# is cleared so that the cell keeps its drawn bounding box.
+proc cg_pair_ring {} {
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    property FIXED_BBOX ""
+    set scale [expr {2.0 * [um 1]}]
+    return [list [expr {($x2 - $x1) / $scale}] [expr {($y2 - $y1) / $scale}]]
+}
+
+# An nfet with its gate rows tied on a bar over the ring's left side, the strips of parity upper
+# strapped on metal2 along the top of the fingers and the others along the bottom
+proc cg_pair_mos {cell width length fingers upper strap_height} {
+    load $cell -silent
+    set finger [expr {double($width) / $fingers}]
+    # The ring's bottom line lies on the top line of the ring below, whose contacts serve both;
+    # two cut arrays on one line would not align.
+    device sky130_fd_pr__nfet_01v8 [list w $finger l $length nf $fingers gbc 0]
+    lassign [cg_pair_ring] ring_x ring_y
+    set pitch [finger_pitch $length]
+    set half [expr {$finger / 2.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set last [expr {-$first}]
+
+    # gate rows over the poly contacts, and their bar
+    set row [expr {$half + 0.275}]
+    set row_end [expr {$last - $pitch / 2.0 + 0.145}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {$row - 0.115}] $row_end [expr {$row + 0.115}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$row - 0.115}] $row_end [expr {-$row + 0.115}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$row - 0.115}] [expr {-$ring_x + 0.2}] [expr {$row + 0.115}]
+
+    # strips to straps
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first + $strip * $pitch}]
+        if {$strip % 2 == $upper} {
+            set y1 [expr {$half - $strap_height}]
+            set y2 $half
+        } else {
+            set y1 [expr {-$half}]
+            set y2 [expr {-$half + $strap_height}]
+        }
+        strap metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        strap via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    }
+    strap metal2 [expr {$first - 0.16}] [expr {$half - $strap_height}] [expr {$last + 0.16}] $half
+    strap metal2 [expr {$first - 0.16}] [expr {-$half}] [expr {$last + 0.16}] [expr {-$half + $strap_height}]
+    return [list $ring_x $ring_y $half $first $last]
+}
+
+# A row of straight res_high_po units, top heads on a metal2 strap, bottom heads on the ring
+proc cg_pair_degeneration {cell width length units} {
+    load $cell -silent
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    device $generator [list l $length nx $units viagb 100]
+    lassign [cg_pair_ring] ring_x ring_y
+    set pitch [expr {$width + 0.48}]
+    set body [expr {$length / 2.0 - 0.08}]
+    set via [expr {max(0.13, $width / 2.0 - 0.2)}]
+    set first [expr {-($units - 1) * $pitch / 2.0}]
+
+    # top heads
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set x [expr {$first + $unit * $pitch}]
+        strap metal1 [expr {$x - $via - 0.03}] [expr {$body + 0.15}] [expr {$x + $via + 0.03}] [expr {$body + 2.0}]
+        strap via1 [expr {$x - $via}] [expr {$body + 0.2}] [expr {$x + $via}] [expr {$body + 1.95}]
+    }
+    strap metal2 [expr {$first - $width / 2.0}] [expr {$body + 0.15}] [expr {-$first + $width / 2.0}] [expr {$body + 2.0}]
+
+    # bottom heads
+    strap metal1 [expr {-$ring_x}] [expr {-$ring_y - 0.115}] $ring_x [expr {-$body - 0.025}]
+    return [list $ring_x $ring_y $body]
+}
+
+proc draw_cg_pair {} {
+    set m1_width 100
+    set m1_length 0.15
+    set m1_fingers 10
+    set ms_width 266
+    set ms_length 0.25
+    set ms_fingers 26
+    set rs_width 1.41
+    set rs_length 12.2
+    set rs_units 19
+    set strap_height 2.0
+
+    # DEVICES
+    # CG drains on the even strips, which include both ends; the sink drains on the odd strips
+    lassign [cg_pair_mos cg_pair_cg $m1_width $m1_length $m1_fingers 0 $strap_height] \
+        cg_x cg_y cg_half cg_first cg_last
+    lassign [cg_pair_mos cg_pair_sink $ms_width $ms_length $ms_fingers 1 $strap_height] \
+        sink_x sink_y sink_half sink_first sink_last
+    lassign [cg_pair_degeneration cg_pair_degeneration $rs_width $rs_length $rs_units] \
+        rs_x rs_y rs_body
+
+    # PLACEMENT
+    load cg_pair -silent
+    set rs_centre $rs_y
+    set sink_centre [expr {2 * $rs_y + $sink_y}]
+    set cg_centre [expr {2 * $rs_y + 2 * $sink_y + $cg_y}]
+    foreach {cell x y} [list cg_pair_degeneration $rs_x $rs_centre cg_pair_sink $sink_x $sink_centre \
+            cg_pair_cg $cg_x $cg_centre] {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        getcell $cell h child 0 0 parent [um -$x] [um $y]
+    }
+
+    # STRAP ENDS
+    set sp_top [expr {$sink_centre - $sink_half + $strap_height}]
+    set sp_bottom [expr {$rs_centre + $rs_body + 0.15}]
+    set in_top [expr {$cg_centre - $cg_half + $strap_height}]
+    set in_bottom [expr {$sink_centre + $sink_half - $strap_height}]
+    set dp_bottom [expr {$cg_centre + $cg_half - $strap_height}]
+    set dp_top [expr {$cg_centre + $cg_y + 0.4}]
+    set sink_inner [expr {$sink_x + $sink_first - 0.16}]
+    set sink_outer [expr {$sink_x + $sink_last + 0.16}]
+    set cg_inner [expr {$cg_x + $cg_first - 0.16}]
+    set cg_outer [expr {$cg_x + $cg_last + 0.16}]
+
+    # SINK SOURCES TO DEGENERATION
+    strap metal2 $sink_inner $sp_bottom $sink_outer $sp_top
+    strap metal2 -$sink_outer $sp_bottom -$sink_inner $sp_top
+
+    # PORTS
+    foreach {side input drain} {1 inn dn -1 inp dp} {
+        set x1 [expr {min($side * $cg_inner, $side * $cg_outer)}]
+        set x2 [expr {max($side * $cg_inner, $side * $cg_outer)}]
+        strap metal2 $x1 $in_bottom $x2 $in_top
+        pin $input metal2 $x1 $in_bottom $x2 $in_top
+        strap metal2 $x1 $dp_bottom $x2 $dp_top
+        pin $drain metal2 $x1 $dp_bottom $x2 $dp_top
+    }
+    strap metal1 -0.2 [expr {$cg_centre - 0.5}] 0.2 [expr {$cg_centre + 0.5}]
+    pin vbcg metal1 -0.2 [expr {$cg_centre - 0.5}] 0.2 [expr {$cg_centre + 0.5}]
+    strap metal1 -0.2 [expr {$sink_centre - 0.5}] 0.2 [expr {$sink_centre + 0.5}]
+    pin vbsink metal1 -0.2 [expr {$sink_centre - 0.5}] 0.2 [expr {$sink_centre + 0.5}]
+    strap metal1 -1.0 -0.115 1.0 0.115
+    pin vss metal1 -1.0 -0.115 1.0 0.115
+    write_cell cg_pair
+}
+
+# CS PAIR
+# p half on the left, n half its mirror image on the right; each half stacks the CS row, the test
+# switch, the gate resistor and the Cc array, and the gate, test and bias lines share a channel on
+# the axis
+
+# A via with both of its metals grown 0.06 um around it
+proc cs_pair_via {contact x1 y1 x2 y2} {
+    foreach metal [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $contact] {
+        strap $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    strap $contact $x1 $y1 $x2 $y2
+}
+
+# A strap on the p half and its mirror image on the n half
+proc cs_pair_mirror {layer x1 y1 x2 y2} {
+    strap $layer $x1 $y1 $x2 $y2
+    strap $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# Centre line of an nfet's guard ring, from the middle of the device. The generator leaves a
+# FIXED_BBOX, which is cleared so that the cell keeps its drawn bounding box.
+proc cs_pair_ring {fingers pitch} {
+    property FIXED_BBOX ""
+    return [expr {($fingers * $pitch + 0.29) / 2.0 + 0.425}]
+}
+
+# Gate rows of a group of fingers, top and bottom, run out over the ring to a spine
+proc cs_pair_gate_rows {half x1 x2} {
+    strap metal1 $x1 [expr {$half + 0.16}] $x2 [expr {$half + 1.6}]
+    strap metal1 $x1 [expr {-$half - 1.6}] $x2 [expr {-$half - 0.16}]
+}
+
+# CS ROW
+# Cascode and CS device are fingers of one diffusion, the cascode on the left; the strip between
+# them and every second strip from it is the cascode node, strapped on metal2 over the upper half.
+# Drains of the cascode and sources of the CS device share the lower metal2 track, split at that
+# strip. The CS gate spine on the right carries a via stack for the gate line above.
+proc cs_pair_row {cascode_fingers gain_fingers width length} {
+    load cs_pair_row -silent
+    set fingers [expr {$cascode_fingers + $gain_fingers}]
+    if {$cascode_fingers % 2} {
+        set coverage {viadrn +50 viasrc -50}
+    } else {
+        set coverage {viadrn -50 viasrc +50}
+    }
+    device sky130_fd_pr__nfet_01v8 [concat [list w $width l $length nf $fingers] $coverage]
+    set pitch [finger_pitch $length]
+    set ring [cs_pair_ring $fingers $pitch]
+    set half [expr {$width / 2.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set split [expr {$first + $cascode_fingers * $pitch}]
+
+    # gates
+    cs_pair_gate_rows $half [expr {-$ring - 1.2}] [expr {$split - 0.095}]
+    cs_pair_gate_rows $half [expr {$split + 0.095}] [expr {$ring + 1.2}]
+    strap metal1 [expr {-$ring - 1.2}] [expr {-$half - 1.6}] [expr {-$ring - 0.6}] [expr {$half + 1.6}]
+    strap metal1 [expr {$ring + 0.6}] [expr {-$half - 1.6}] [expr {$ring + 1.2}] [expr {$half + 2.2}]
+    strap metal2 [expr {$ring + 0.6}] [expr {$half + 1.7}] [expr {$ring + 1.2}] [expr {$half + 2.9}]
+    cs_pair_via via1 [expr {$ring + 0.66}] [expr {$half + 1.76}] [expr {$ring + 1.14}] [expr {$half + 2.14}]
+    cs_pair_via via2 [expr {$ring + 0.66}] [expr {$half + 2.31}] [expr {$ring + 1.14}] [expr {$half + 2.84}]
+
+    # strips
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first + $strip * $pitch}]
+        if {($strip - $cascode_fingers) % 2 == 0} {
+            strap via1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$half - 0.45}]
+        } else {
+            strap via1 [expr {$x - 0.13}] [expr {0.45 - $half}] [expr {$x + 0.13}] -0.5
+        }
+    }
+    set inner [expr {$cascode_fingers % 2}]
+    set outer [expr {$fingers - ($fingers - $cascode_fingers) % 2}]
+    strap metal2 [expr {$first + $inner * $pitch - 0.2}] 0.35 [expr {$first + $outer * $pitch + 0.2}] [expr {$half - 0.3}]
+    strap metal2 [expr {-$ring - 2.0}] [expr {0.3 - $half}] [expr {$split - $pitch + 0.2}] -0.35
+    strap metal2 [expr {$split + $pitch - 0.2}] [expr {0.3 - $half}] [expr {$ring + 2.0}] -0.35
+
+    # ring to the source track
+    strap metal1 [expr {$ring - 0.145}] [expr {0.4 - $half}] [expr {$ring + 0.145}] -0.45
+    strap mcon [expr {$ring - 0.085}] [expr {0.5 - $half}] [expr {$ring + 0.085}] -2.7
+    strap via1 [expr {$ring - 0.13}] -2.4 [expr {$ring + 0.13}] -0.6
+    return [list $ring $half]
+}
+
+# TEST SWITCH
+# gate-side strips (odd) on the upper metal2 track, bias-side strips on the lower, both out to the right
+proc cs_pair_switch {width length fingers} {
+    load cs_pair_switch -silent
+    set finger [expr {double($width) / $fingers}]
+    device sky130_fd_pr__nfet_01v8 [list w $finger l $length nf $fingers viadrn +50 viasrc -50]
+    set pitch [finger_pitch $length]
+    set ring [cs_pair_ring $fingers $pitch]
+    set half [expr {$finger / 2.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+
+    cs_pair_gate_rows $half [expr {$first + 0.095}] [expr {$ring + 1.2}]
+    strap metal1 [expr {$ring + 0.6}] [expr {-$half - 1.6}] [expr {$ring + 1.2}] [expr {$half + 1.6}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first + $strip * $pitch}]
+        if {$strip % 2} {
+            strap via1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$half - 0.45}]
+        } else {
+            strap via1 [expr {$x - 0.13}] [expr {0.45 - $half}] [expr {$x + 0.13}] -0.5
+        }
+    }
+    strap metal2 [expr {$first + $pitch - 0.2}] 0.35 [expr {$ring + 3.0}] [expr {$half - 0.3}]
+    strap metal2 [expr {$first - 0.2}] [expr {0.3 - $half}] [expr {$ring + 6.0}] -0.35
+    return [list $ring $half]
+}
+
+# GATE RESISTOR
+# drawn upright, both heads brought out past the ring to a metal2 pad
+proc cs_pair_rg {width length} {
+    load cs_pair_rg -silent
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    device $generator [list l $length]
+    property FIXED_BBOX ""
+    set body [expr {$length / 2.0}]
+    foreach side {1 -1} {
+        foreach {layer x near far} {metal1 0.2 1.0 4.0 via1 0.2 3.4 3.95 metal2 0.3 3.3 4.1} {
+            set y1 [expr {$side * ($body + $near)}]
+            set y2 [expr {$side * ($body + $far)}]
+            strap $layer -$x [expr {min($y1, $y2)}] $x [expr {max($y1, $y2)}]
+        }
+    }
+    return $body
+}
+
+# COUPLING CAPACITOR
+# Equal units in columns; the generator ties each column's plates on metal4. Top plates meet on a
+# metal4 strap above the array, which is the input pin, and bottom plates on a metal3 strap below.
+proc cs_pair_cc {side units columns} {
+    if {$units % $columns} {
+        error "cs_pair: $units Cc units do not fill $columns columns"
+    }
+    load cs_pair_cc -silent
+    set rows [expr {$units / $columns}]
+    device sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx $columns ny $rows]
+    property FIXED_BBOX ""
+    set pitch_x [expr {$side + 3.06}]
+    set pitch_y [expr {$side + 1.6}]
+    set plate_x [expr {($columns * $pitch_x - 1.2) / 2.0}]
+    set plate_y [expr {($rows * $pitch_y - 1.2) / 2.0}]
+    set top [expr {$rows * $pitch_y / 2.0}]
+
+    # top plates
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x - 0.73}]
+        strap metal4 [expr {$x - $side / 2.0 + 0.195}] [expr {$top - 0.1}] [expr {$x + $side / 2.0 - 0.195}] [expr {$top + 0.6}]
+    }
+    set edge [expr {($columns - 1) * $pitch_x / 2.0 + 0.73 + $side / 2.0 - 0.195}]
+    strap metal4 -$edge [expr {$top + 0.6}] [expr {$edge - 1.46}] [expr {$top + 1.6}]
+
+    # bottom plates
+    # Each column's plates are joined on metal3 across the row gaps and under the pin strap, so that
+    # the top-plate links face the gate side and not the substrate.
+    strap metal3 -$plate_x [expr {-$plate_y - 1.0}] $plate_x [expr {-$plate_y}]
+    strap metal3 -$plate_x $plate_y $plate_x [expr {$top + 1.7}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
+        for {set row 1} {$row < $rows} {incr row} {
+            set y [expr {($row - $rows / 2.0) * $pitch_y}]
+            strap metal3 [expr {$x - $side / 2.0 - 0.93}] [expr {$y - 0.6}] [expr {$x + $side / 2.0 + 0.93}] [expr {$y + 0.6}]
+        }
+    }
+    return [list $plate_x $plate_y $top]
+}
+
+proc draw_cs_pair {} {
+    set m2_width 950
+    set m2_length 0.15
+    set m2_fingers 95
+    set m2c_width 600
+    set m2c_length 0.15
+    set m2c_fingers 60
+    set sw_width 400
+    set sw_length 0.15
+    set sw_fingers 40
+    set rg_width 0.35
+    set rg_length 11.5
+    set cc_side 25
+    set cc_units 32
+    set cc_columns 4
+
+    # The CS device and its cascode share one diffusion, so their fingers must match.
+    set finger [expr {double($m2_width) / $m2_fingers}]
+    if {abs($m2c_width - $finger * $m2c_fingers) > 1e-6 || $m2c_length != $m2_length} {
+        error "cs_pair: M2 and M2c need the same finger width and length to share diffusion"
+    }
+
+    # CHILD CELLS
+    lassign [cs_pair_row $m2c_fingers $m2_fingers $finger $m2_length] row_ring row_half
+    lassign [cs_pair_switch $sw_width $sw_length $sw_fingers] switch_ring switch_half
+    set rg_body [cs_pair_rg $rg_width $rg_length]
+    lassign [cs_pair_cc $cc_side $cc_units $cc_columns] cc_x cc_y cc_top
+
+    # PLACEMENT
+    # the row's gate spine lands on the gate line at x = -3.3, the switch's test spine at x = -5.1
+    set row_x [expr {-$row_ring - 4.2}]
+    set row_y [expr {$row_half + 3.8}]
+    set switch_x [expr {-$switch_ring - 6.0}]
+    set switch_y [expr {$row_y + $row_half + $switch_half + 3.8}]
+    set rg_x [expr {-$rg_body - 5.9}]
+    set rg_y [expr {$switch_y + $switch_half + 2.6}]
+    set strap_y [expr {$rg_y + 1.6}]
+    set cc_x0 [expr {-3.0 - $cc_x}]
+    set cc_y0 [expr {$strap_y + 1.0 + $cc_y}]
+    load cs_pair -silent
+    foreach {cell x y orientation} [list cs_pair_row $row_x $row_y 0 cs_pair_switch $switch_x $switch_y 0 \
+            cs_pair_rg $rg_x $rg_y 90 cs_pair_cc $cc_x0 $cc_y0 0] {
+        box 0 0 0 0
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+        getcell $cell ${orientation}h child 0 0 parent [um [expr {-$x}]] [um $y]
+    }
+
+    # SUBSTRATE TIES
+    # the switch and resistor rings reach the row ring, whose right side is on vss, through li
+    set row_ring_top [expr {$row_y + $row_half + 0.7}]
+    set switch_ring_bottom [expr {$switch_y - $switch_half - 0.7}]
+    set switch_ring_top [expr {$switch_y + $switch_half + 0.7}]
+    set rg_ring_bottom [expr {$rg_y - 0.655}]
+    foreach offset {-12 0 12} {
+        set x [expr {$switch_x + $offset}]
+        cs_pair_mirror locali [expr {$x - 0.25}] $row_ring_top [expr {$x + 0.25}] $switch_ring_bottom
+        set x [expr {$rg_x + $offset * 0.8}]
+        cs_pair_mirror locali [expr {$x - 0.25}] $switch_ring_top [expr {$x + 0.25}] $rg_ring_bottom
+    }
+
+    # CASCODE GATE LINE
+    set spine_x [expr {$row_x - $row_ring - 0.9}]
+    cs_pair_mirror metal1 [expr {$spine_x - 0.3}] 0.35 [expr {$spine_x + 0.3}] [expr {$row_y - $row_half}]
+    cs_pair_mirror via1 [expr {$spine_x - 0.24}] 0.41 [expr {$spine_x + 0.24}] 1.19
+    strap metal2 [expr {$spine_x - 0.3}] 0.3 [expr {-$spine_x + 0.3}] 1.3
+
+    # SOURCES
+    set track_bottom [expr {$row_y - $row_half + 0.3}]
+    set track_top [expr {$row_y - 0.35}]
+    strap metal2 -2.3 $track_bottom 2.3 $track_top
+    cs_pair_via via2 -0.25 [expr {$track_bottom + 0.2}] 0.25 [expr {$track_top - 0.2}]
+    strap metal3 -0.5 0 0.5 [expr {$track_top - 0.1}]
+
+    # CS GATE LINES
+    set gate_bottom [expr {$row_y + $row_half + 2.25}]
+    cs_pair_mirror metal3 -3.6 $gate_bottom -3.0 [expr {$strap_y + 0.5}]
+    cs_pair_mirror via2 -3.54 [expr {$switch_y + 0.5}] -3.06 [expr {$switch_y + $switch_half - 0.5}]
+    set rg_outer [expr {$rg_x - $rg_body - 3.7}]
+    cs_pair_mirror via2 [expr {$rg_outer - 0.24}] [expr {$rg_y - 0.24}] [expr {$rg_outer + 0.24}] [expr {$rg_y + 0.24}]
+    cs_pair_mirror metal3 [expr {$rg_outer - 0.3}] [expr {$rg_y - 0.3}] [expr {$rg_outer + 0.3}] [expr {$strap_y + 0.5}]
+
+    # TEST LINE
+    strap metal1 -5.4 [expr {$switch_y - 0.25}] 5.4 [expr {$switch_y + 0.25}]
+    strap metal1 -1.9 0 -1.4 [expr {$switch_y - 0.25}]
+
+    # CS BIAS LINE
+    strap metal2 0 [expr {$switch_y - $switch_half + 0.3}] 1.8 [expr {$switch_y - 0.35}]
+    cs_pair_via via2 1.26 [expr {$switch_y - $switch_half + 0.5}] 1.74 [expr {$switch_y - 0.55}]
+    strap metal2 -2.0 [expr {$rg_y - 0.3}] 2.0 [expr {$rg_y + 0.3}]
+    cs_pair_via via2 1.26 [expr {$rg_y - 0.2}] 1.74 [expr {$rg_y + 0.2}]
+    strap metal3 1.2 0 1.8 [expr {$rg_y + 0.3}]
+
+    # PORTS
+    set pin_y [expr {$cc_y0 + $cc_top + 0.6}]
+    set out_x [expr {$row_x - $row_ring - 2.0}]
+    foreach {side input output gate} {1 inp outn gp -1 inn outp gn} {
+        set x [expr {$side * ($cc_x0 - 0.73)}]
+        strap metal4 [expr {$x - 1.0}] $pin_y [expr {$x + 1.0}] [expr {$pin_y + 1.0}]
+        pin $input metal4 [expr {$x - 1.0}] $pin_y [expr {$x + 1.0}] [expr {$pin_y + 1.0}]
+        set x [expr {$side * ($out_x + 0.3)}]
+        strap metal2 [expr {$x - 0.3}] $track_bottom [expr {$x + 0.3}] $track_top
+        pin $output metal2 [expr {$x - 0.3}] $track_bottom [expr {$x + 0.3}] $track_top
+        set x [expr {$side * -3.3}]
+        area [expr {$x - 0.3}] [expr {$strap_y - 1.0}] [expr {$x + 0.3}] $strap_y
+        label $gate c metal3
+    }
+    pin vbcas metal2 -0.5 0.3 0.5 1.3
+    pin vss metal3 -0.5 0 0.5 0.3
+    pin test metal1 -1.9 0 -1.4 0.3
+    pin vbcs metal3 1.2 0 1.8 0.3
+    write_cell cs_pair
+}
+
+# MIRROR
+
+# A via of the given kind centred at (x, y). The metal below is stretched along the lane or
+# track that it lands on (y for via1 and via2, x for via3), the metal above just covers it.
+proc mirror_via {kind x y} {
+    switch $kind {
+        via1 {set half 0.13; set below metal1; set above metal2; set along 0.03; set cover 0.03}
+        via2 {set half 0.14; set below metal2; set above metal3; set along 0.045; set cover 0.025}
+        via3 {set half 0.16; set below metal3; set above metal4; set along 0.03; set cover 0.005}
+    }
+    set long [expr {$half + $along}]
+    if {$kind eq "via3"} {
+        strap $below [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
+    } else {
+        strap $below [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    }
+    set wide [expr {$half + $cover}]
+    if {$kind eq "via1"} {
+        strap $above [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]
+    } else {
+        strap $above [expr {$x - $wide}] [expr {$y - $wide}] [expr {$x + $wide}] [expr {$y + $wide}]
+    }
+    strap $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# li to metal1
+proc mirror_mcon {x y} {
+    strap locali [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    strap metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    strap viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# A unit pfet with every gate contact below the channel, in li only so that the source and
+# drain metal can run over them. Returns the part, the x of its diffusion strips, its finger
+# width and the half width of its gate contact row.
+proc mirror_pfet {cell width fingers length} {
+    set finger [expr {double($width) / $fingers}]
+    set part [part $cell sky130_fd_pr__pfet_01v8 \
+        [list w $finger l $length nf $fingers guard 0 min_allc 0 topc 0 botc 1 viagate 0]]
+    set pitch [expr {max(0.48, $length + 0.29)}]
+    set pad [expr {max(0.33, $length)}]
+    set bottom [expr {0.18 - $finger / 2}]
+    for {set i 1} {$i < $fingers} {incr i} {
+        set x [expr {($i - $fingers / 2.0) * $pitch}]
+        strap poly [expr {$x - $pitch / 2 + $pad / 2}] [expr {$bottom - 0.485}] [expr {$x + $pitch / 2 - $pad / 2}] [expr {$bottom - 0.155}]
+        strap locali [expr {$x - $pitch / 2 + $pad / 2}] [expr {$bottom - 0.405}] [expr {$x + $pitch / 2 - $pad / 2}] [expr {$bottom - 0.235}]
+    }
+    set strips {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend strips [expr {($i - $fingers / 2.0) * $pitch}]
+    }
+    return [list $part $strips $finger [expr {($fingers - 1) * $pitch / 2 + $pad / 2}]]
+}
+
+# UNIT
+# Switch, degeneration and mirror pfet stacked from vdd at the top to the drain at the bottom,
+# on an nwell that abuts its neighbours. Each terminal that leaves the unit ends in a via1 on
+# a lane of its own; the lanes and the tracks over them belong to the array.
+proc mirror_unit {sizes slots} {
+    dict with sizes {}
+    lassign [mirror_pfet mirror_switch $xs_width $xs_fingers $xs_length] switch switch_strips switch_finger switch_reach
+    lassign [mirror_pfet mirror_device $xm_width $xm_fingers $xm_length] unit unit_strips unit_finger unit_reach
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $xr_width]]
+    set resistor [part mirror_degeneration $generator [list l $xr_length guard 0]]
+
+    set body [expr {$xr_length - 0.16}]
+    set inner [expr {min(1.0, $xr_width / 2 - 0.2)}]
+    set outer [expr {$inner + 0.5}]
+    set width [expr {max(3.6, $xr_width + 0.75, 2 * $outer + 0.6)}]
+    set edge [expr {$width / 2}]
+
+    # vertical stack
+    set unit_bottom 1.18
+    set unit_top [expr {$unit_bottom + $unit_finger}]
+    set resistor_bottom [expr {$unit_top + 0.62}]
+    set resistor_top [expr {$resistor_bottom + $body + 4.32}]
+    set track_top [expr {0.25 + $slots * 0.64 - 0.3}]
+    set switch_bottom [expr {max($resistor_top + 1.0, $track_top + 0.2 - $switch_finger)}]
+    set switch_top [expr {$switch_bottom + $switch_finger}]
+    set height [expr {$switch_top + 1.02}]
+
+    load mirror_unit -silent
+    strap nwell -$edge 0 $edge $height
+    place $unit 0 [expr {$unit_bottom - 0.18 + $unit_finger / 2}]
+    place $switch 0 [expr {$switch_bottom - 0.18 + $switch_finger / 2}]
+    place $resistor 0 [expr {$resistor_bottom + 2.16 + $body / 2}]
+
+    # switch to rail and resistor
+    set index 0
+    foreach x $switch_strips {
+        if {$index % 2 == 0} {
+            strap metal1 [expr {$x - 0.115}] $switch_top [expr {$x + 0.115}] [expr {$switch_top + 0.5}]
+        } else {
+            strap metal1 [expr {$x - 0.115}] [expr {$resistor_top - 0.1}] [expr {$x + 0.115}] $switch_bottom
+        }
+        incr index
+    }
+
+    # resistor to unit, unit drain
+    set drains {}
+    set index 0
+    foreach x $unit_strips {
+        if {$index % 2 == 0} {
+            strap metal1 [expr {$x - 0.115}] $unit_top [expr {$x + 0.115}] [expr {$resistor_bottom + 0.3}]
+        } else {
+            strap metal1 [expr {$x - 0.115}] 0.29 [expr {$x + 0.115}] $unit_bottom
+            lappend drains $x
+        }
+        incr index
+    }
+    strap metal1 [expr {[lindex $drains 0] - 0.13}] 0.29 [expr {[lindex $drains end] + 0.13}] 0.61
+    mirror_via via1 0 0.45
+
+    # gates out on li
+    set switch_gate [expr {$switch_bottom - 0.32}]
+    strap locali -$outer [expr {$switch_bottom - 0.405}] -$switch_reach [expr {$switch_bottom - 0.235}]
+    mirror_mcon -$outer $switch_gate
+    mirror_via via1 -$outer $switch_gate
+    set unit_gate [expr {$unit_bottom - 0.32}]
+    strap locali $unit_reach [expr {$unit_bottom - 0.405}] $outer [expr {$unit_bottom - 0.235}]
+    mirror_mcon $outer $unit_gate
+    mirror_via via1 $outer $unit_gate
+
+    # resistor heads
+    set upper [expr {$resistor_top - 1.08}]
+    set lower [expr {$resistor_bottom + 1.08}]
+    mirror_via via1 -$inner $upper
+    mirror_via via1 $inner $lower
+
+    # vdd rail, nwell tap, supply track
+    strap metal1 -$edge [expr {$switch_top + 0.2}] $edge [expr {$switch_top + 0.8}]
+    strap nsubdiff -$edge [expr {$switch_top + 0.32}] $edge [expr {$switch_top + 0.68}]
+    strap locali [expr {0.12 - $edge}] [expr {$switch_top + 0.335}] [expr {$edge - 0.12}] [expr {$switch_top + 0.665}]
+    strap nsubdiffcont [expr {0.25 - $edge}] [expr {$switch_top + 0.415}] [expr {$edge - 0.25}] [expr {$switch_top + 0.585}]
+    strap viali [expr {0.25 - $edge}] [expr {$switch_top + 0.415}] [expr {$edge - 0.25}] [expr {$switch_top + 0.585}]
+    set supply [expr {$inner / 2}]
+    mirror_via via1 $supply [expr {$switch_top + 0.5}]
+    mirror_via via2 $supply [expr {$switch_top + 0.5}]
+    strap metal3 -$edge [expr {$switch_top + 0.1}] $edge [expr {$switch_top + 0.9}]
+
+    return [dict create width $width height $height supply [expr {$switch_top + 0.5}] \
+        lanes [dict create switch -$outer upper -$inner drain 0 lower $inner gate $outer] \
+        terminals [dict create switch $switch_gate upper $upper drain 0.45 lower $lower gate $unit_gate]]
+}
+
+# Distance from the centre of a res_high_po to the middle of its head contact
+proc mirror_head {length} {
+    return [expr {($length - 0.16) / 2 + 1.08}]
+}
+
+# metal1 up to metal3
+proc mirror_riser {x y} {
+    mirror_via via1 $x $y
+    mirror_via via2 $x $y
+    strap metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# TRIM INVERTER
+# The pfet sits in the array's nwell under its tap row and the nfet below it. The gates meet
+# between the two and the drains in a metal1 column on the right, which reaches up to the
+# output's track. Returns the y of the input.
+proc mirror_inverter {x pfet_width nfet_width length pfet_top nfet_top} {
+    set strip [expr {$length / 2 + 0.145}]
+    set pfet_bottom [expr {$pfet_top - $pfet_width}]
+    set nfet_bottom [expr {$nfet_top - $nfet_width}]
+    place mirror_inverter_p $x [expr {$pfet_top - 0.18 - $pfet_width / 2.0}]
+    place mirror_inverter_n $x [expr {$nfet_top + 0.155 - $nfet_width / 2.0}]
+    strap metal1 [expr {$x - $strip - 0.115}] $pfet_top [expr {$x - $strip + 0.115}] -0.9
+    strap metal1 [expr {$x - $strip - 0.115}] [expr {$nfet_bottom - 0.6}] [expr {$x - $strip + 0.115}] $nfet_bottom
+    strap metal1 [expr {$x - 0.145}] [expr {$nfet_top + 0.2}] [expr {$x + 0.145}] [expr {$pfet_bottom - 0.25}]
+    strap metal1 [expr {$x + $strip - 0.115}] [expr {$pfet_bottom + 0.05}] [expr {$x + 0.8}] [expr {$pfet_bottom + 0.35}]
+    strap metal1 [expr {$x + $strip - 0.115}] [expr {$nfet_top - 0.35}] [expr {$x + 0.8}] [expr {$nfet_top - 0.05}]
+    strap metal1 [expr {$x + 0.57}] [expr {$nfet_top - 0.35}] [expr {$x + 0.8}] [expr {$pfet_top - 0.15}]
+    return [expr {($nfet_top + $pfet_bottom - 0.05) / 2}]
+}
+
+# LEVEL SHIFT
+# Rsh lies along x under the array's corner with its gate line head under the gate line
+# strap, the shift sink just inside it with its own resistor below, and Cb stands beside the
+# array. side is -1 for p (left) and 1 for n (right); reaches are distances from the centre
+# line. Returns the y of the Rsh head and of the top plate bar, and the x of the sink's
+# vss end.
+proc mirror_shift {side sizes gate_reach diode_reach shift_top vbshift_y vss_top} {
+    dict with sizes {}
+
+    # Rsh
+    set head [mirror_head $xsh_length]
+    set resistor_y [expr {$shift_top - 1.0}]
+    getcell mirror_shift_resistor 90 child 0 0 parent [um [expr {$side * ($gate_reach + $head)}]] [um $resistor_y]
+    mirror_riser [expr {$side * $gate_reach}] $resistor_y
+    mirror_via via3 [expr {$side * $gate_reach}] $resistor_y
+
+    # shift sink
+    set strip [expr {$xmsh_length / 2 + 0.145}]
+    set sink [expr {$gate_reach - 2.4}]
+    set sink_bottom [expr {$shift_top - $xmsh_width}]
+    place mirror_sink [expr {$side * $sink}] [expr {$shift_top + 0.155 - $xmsh_width / 2.0}]
+    set drain [expr {$side * ($sink + $strip)}]
+    set source [expr {$side * ($sink - $strip)}]
+    strap metal1 [expr {min($drain, $side * $gate_reach) - 0.115}] [expr {$resistor_y - 0.15}] \
+        [expr {max($drain, $side * $gate_reach) + 0.115}] [expr {$resistor_y + 0.15}]
+
+    # sink degeneration
+    set sink_head [mirror_head $xrsh_length]
+    set sink_resistor_y [expr {$sink_bottom - 1.0}]
+    set far [expr {$side * ($sink - $strip + 2 * $sink_head)}]
+    getcell mirror_sink_resistor 90 child 0 0 parent [um [expr {$side * ($sink - $strip + $sink_head)}]] [um $sink_resistor_y]
+    strap metal1 [expr {$source - 0.115}] [expr {$sink_resistor_y - 0.15}] [expr {$source + 0.115}] $sink_bottom
+    strap metal1 [expr {$far - 0.15}] [expr {$vss_top - 0.1}] [expr {$far + 0.15}] [expr {$sink_resistor_y + 0.1}]
+
+    # sink gate to vbshift
+    set pad [expr {$shift_top + 0.275}]
+    mirror_via via1 [expr {$side * $sink}] $pad
+    strap metal2 [expr {$side * $sink - 0.15}] [expr {$vbshift_y - 0.2}] [expr {$side * $sink + 0.15}] [expr {$pad + 0.2}]
+    mirror_via via2 [expr {$side * $sink}] $vbshift_y
+
+    # Cb
+    # The plates stand clear of the diode node strap, which may not cover the generator's via3
+    # in another cell; the columns' bottom plates are merged and the top plates joined below.
+    set column [expr {$xcb_width + 3.06}]
+    set row [expr {$xcb_length + 1.6}]
+    set origin [expr {$diode_reach + 1.5 + $xcb_columns * $column / 2 - 0.6}]
+    set half [expr {$xcb_rows * $row / 2}]
+    set centre [expr {$half + 2.5}]
+    if {$side < 0} {
+        place mirror_bypass [expr {-$origin}] $centre
+    } else {
+        getcell mirror_bypass h child 0 0 parent [um $origin] [um $centre]
+    }
+    set stubs {}
+    for {set k 0} {$k < $xcb_columns} {incr k} {
+        set middle [expr {($k + 0.5 - $xcb_columns / 2.0) * $column}]
+        lappend stubs [expr {$side * ($origin - $middle + 0.73)}]
+        if {$k > 0} {
+            set gap [expr {$side * ($origin - $middle + $column / 2)}]
+            strap metal3 [expr {$gap - 0.6}] [expr {$centre - $half + 0.6}] [expr {$gap + 0.6}] [expr {$centre + $half - 0.6}]
+        }
+    }
+    set stubs [lsort -real $stubs]
+    foreach x $stubs {
+        strap metal4 [expr {$x - 0.26}] [expr {$centre - $half - 1.3}] [expr {$x + 0.26}] [expr {$centre - $half}]
+    }
+    set bar [expr {$centre - $half - 1.0}]
+    strap metal4 [expr {[lindex $stubs 0] - 0.26}] [expr {$bar - 0.3}] [expr {[lindex $stubs end] + 0.26}] [expr {$bar + 0.3}]
+    set near [lindex $stubs [expr {$side < 0 ? "end" : 0}]]
+    mirror_via via3 $near $bar
+    mirror_via via3 [expr {$side * $gate_reach}] $bar
+    strap metal3 [expr {min($near, $side * $gate_reach) - 0.19}] [expr {$bar - 0.17}] \
+        [expr {max($near, $side * $gate_reach) + 0.19}] [expr {$bar + 0.17}]
+
+    # Rsh to the bottom plates
+    set outer [expr {$side * ($gate_reach + 2 * $head)}]
+    mirror_riser $outer $resistor_y
+    strap metal3 [expr {$outer - 0.2}] $resistor_y [expr {$outer + 0.2}] [expr {$centre - $half + 1.0}]
+    return [list $resistor_y $bar $far]
+}
+
+proc draw_mirror {} {
+    # DEVICE SIZES
+    set xs_width 10         ;# switches xsdp .. xsu3n
+    set xs_fingers 2
+    set xs_length 0.15
+    set xm_width 10         ;# mirror units xmdp .. xmu3n
+    set xm_fingers 2
+    set xm_length 0.15
+    set xr_width 2.85       ;# degeneration xrdp .. xru3n
+    set xr_length 3.6
+    set xip_width 2         ;# trim inverters xi0p .. xi3p
+    set xin_width 1         ;# and xi0n .. xi3n
+    set xi_length 0.15
+    set xsh_width 0.69      ;# level shift xshp, xshn
+    set xsh_length 28
+    set xcb_width 24.5      ;# bypass xcbp, xcbn, each an array of columns by rows
+    set xcb_length 25
+    set xcb_columns 2
+    set xcb_rows 4
+    set xmsh_width 2        ;# shift sinks xmshp, xmshn
+    set xmsh_length 0.5
+    set xrsh_width 0.35     ;# and their degeneration xrshp, xrshn
+    set xrsh_length 5.5
+
+    # UNIT MAP
+    # Rows from the top. The middle column and the dots are dummies, and a ring of dummies
+    # goes round. Upper case is the p side (dp to outn), lower case the n side: D diode,
+    # F fixed, A B C E the trim groups of 1, 2, 4 and 8 units (bits 0 to 3). Each side is the
+    # mirror image of the other, and every group of each side has its centroid on the centre
+    # of the array, except bit 0: one unit a side cannot sit on the centre for both sides, so
+    # each sits one column off it, p to the right. The diode, fixed and eight-unit groups are
+    # also spread over the rows as evenly as their counts allow.
+    set map {
+        .DdEfDfEfFcFfDfFbFfE.eFfBfFdFfCfFeFdFeDd.
+        FdFfDfFfFdFeFeDcFdCa.AcDfCdEfEfDfFfFdFfDf
+        e.fEdFfCeFfDdFfFBDfF.fFdbfFfDdFfEcFfDeF.E
+    }
+
+    # nets of a unit: switch gate, switch drain, resistor foot, drain, gate
+    set nets {
+        D {vss adp rdp dp gp}       d {vss adn rdn dn gn}
+        F {vss afp rfp outn gp}     f {vss afn rfn outp gn}
+        A {b0 au0p ru0p outn gp}    a {b0 au0n ru0n outp gn}
+        B {b1 au1p ru1p outn gp}    b {b1 au1n ru1n outp gn}
+        C {b2 au2p ru2p outn gp}    c {b2 au2n ru2n outp gn}
+        E {b3 au3p ru3p outn gp}    e {b3 au3n ru3n outp gn}
+        . {vdd vdd vdd vdd vdd}
+    }
+    set terminals {switch upper lower drain gate}
+
+    # tracks over each row from the bottom; a net named twice gets a double track
+    # The order is symmetric about vss, which parts the gate lines; each gate line lies beside
+    # its own diode node and away from the outputs.
+    set slots {
+        rfn outp outp b2 outn outn rfp rdn dn gn vss gp dp rdp
+        ru1p ru1n ru2p ru2n ru3p ru3n
+        adp adn afp afn au1p au1n au2p au2n au3p au3n
+        b0 b1 b3
+    }
+
+    # ARRAY
+    set unit [mirror_unit [dict create xs_width $xs_width xs_fingers $xs_fingers \
+        xs_length $xs_length xm_width $xm_width xm_fingers $xm_fingers xm_length $xm_length \
+        xr_width $xr_width xr_length $xr_length] [llength $slots]]
+    set sizes [dict create xsh_length $xsh_length xcb_width $xcb_width xcb_length $xcb_length \
+        xcb_columns $xcb_columns xcb_rows $xcb_rows xmsh_width $xmsh_width \
+        xmsh_length $xmsh_length xrsh_length $xrsh_length]
+    part mirror_inverter_p sky130_fd_pr__pfet_01v8 [list w $xip_width l $xi_length guard 0 topc 0 botc 1]
+    part mirror_inverter_n sky130_fd_pr__nfet_01v8 [list w $xin_width l $xi_length guard 0 topc 1 botc 0]
+    part mirror_sink sky130_fd_pr__nfet_01v8 [list w $xmsh_width l $xmsh_length guard 0 topc 1 botc 0]
+    part mirror_shift_resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $xsh_width]] \
+        [list l $xsh_length guard 0]
+    part mirror_sink_resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $xrsh_width]] \
+        [list l $xrsh_length guard 0]
+    part mirror_bypass sky130_fd_pr__cap_mim_m3_1 \
+        [list w $xcb_width l $xcb_length nx $xcb_columns ny $xcb_rows]
+
+    set pitch [dict get $unit width]
+    set height [dict get $unit height]
+    set lanes [dict get $unit lanes]
+    set ends [dict get $unit terminals]
+    set supply [dict get $unit supply]
+
+    set rows [lmap line $map {string trim $line}]
+    set columns [string length [lindex $rows 0]]
+    set half [expr {($columns + 1) / 2}]
+    set edge [expr {($half + 0.5) * $pitch}]
+    set top [expr {([llength $rows] + 2) * $height}]
+    set track {}
+    set index 0
+    foreach net $slots {
+        set y [expr {0.25 + $index * 0.64}]
+        if {[dict exists $track $net]} {
+            dict set track $net [list [lindex [dict get $track $net] 0] [expr {$y + 0.34}]]
+        } else {
+            dict set track $net [list $y [expr {$y + 0.34}]]
+        }
+        incr index
+    }
+
+    load mirror -silent
+    strap nwell [expr {-$edge - 0.6}] -1.2 [expr {$edge + 0.6}] [expr {$top + 0.3}]
+
+    # units and lanes; taps holds each row's lane ends on each net
+    set taps {}
+    for {set row 0} {$row < [llength $rows] + 2} {incr row} {
+        set line [string repeat . [expr {$columns + 2}]]
+        if {$row > 0 && $row <= [llength $rows]} {
+            set line .[lindex $rows end-[expr {$row - 1}]].
+        }
+        set bottom [expr {$row * $height}]
+        for {set column 0} {$column < $columns + 2} {incr column} {
+            set x [expr {($column - $half) * $pitch}]
+            place mirror_unit $x $bottom
+            foreach terminal $terminals net [dict get $nets [string index $line $column]] {
+                set lane [expr {$x + [dict get $lanes $terminal]}]
+                if {$net eq "vdd"} {
+                    set target [expr {$bottom + $supply}]
+                } elseif {[dict exists $track $net]} {
+                    lassign [dict get $track $net] low high
+                    set target [expr {$bottom + ($low + $high) / 2}]
+                    dict lappend taps $row,$net $lane
+                } else {
+                    continue
+                }
+                set from [expr {$bottom + [dict get $ends $terminal]}]
+                strap metal2 [expr {$lane - 0.15}] [expr {min($from, $target) - 0.2}] \
+                    [expr {$lane + 0.15}] [expr {max($from, $target) + 0.2}]
+                mirror_via via2 $lane $target
+            }
+        }
+    }
+
+    # STRAPS
+    # p side nets leave on the left and n side nets on the right; the outputs, vss and the
+    # trim lines take the middle, so that each output track carries half its row's current
+    set strap {}
+    set inner {rdp rfp ru1p ru2p ru3p adp afp au1p au2p au3p}
+    set index 0
+    foreach net $inner {
+        dict set strap $net [list [expr {-$edge + 0.5 + $index * 0.9}] 0.5]
+        dict set strap [string replace $net end end n] [list [expr {$edge - 0.5 - $index * 0.9}] 0.5]
+        incr index
+    }
+    dict set strap outn {-4.5 3.0}
+    dict set strap outp {4.5 3.0}
+    dict set strap gp [list [expr {-$edge - 1.6}] 1.5]
+    dict set strap gn [list [expr {$edge + 1.6}] 1.5]
+    dict set strap dp [list [expr {-$edge - 3.8}] 2.0]
+    dict set strap dn [list [expr {$edge + 3.8}] 2.0]
+    foreach net {vss b0 b1 b2 b3} x {-1.4 -0.7 0 0.7 1.4} {
+        dict set strap $net [list $x 0.4]
+    }
+
+    # row tracks
+    set reach {}
+    dict for {key xs} $taps {
+        lassign [split $key ,] row net
+        lassign [dict get $strap $net] x
+        if {$net in {dp dn}} {
+            # on to the bottom plates of Cb, stopping at their edge: metal3 drawn over a plate
+            # in this cell counts as unrelated to the MiM, which wants 1.34 um of it
+            lappend xs [expr {$x + ($x < 0 ? -1.2 : 1.2)}]
+        }
+        lassign [dict get $track $net] low high
+        set bottom [expr {$row * $height}]
+        set xs [lsort -real [concat $xs $x]]
+        strap metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$bottom + $low}] \
+            [expr {[lindex $xs end] + 0.3}] [expr {$bottom + $high}]
+        set y [expr {$bottom + ($low + $high) / 2}]
+        mirror_via via3 $x $y
+        dict lappend reach $net $y
+    }
+
+    # TRIM INVERTERS
+    set pfet_top -1.75
+    set well_bottom [expr {$pfet_top - $xip_width - 0.65}]
+    set nfet_top [expr {$well_bottom - 0.55}]
+    set shift_top -2.5
+    set vss_top [expr {min($nfet_top - $xin_width - 0.25, $shift_top - $xmsh_width - 1.6)}]
+    set vbshift_y [expr {$vss_top - 1.5}]
+    set floor [expr {$vss_top - 2.5}]
+    set inverters {b0 -9.0 -1.8 b1 -4.5 -2.6 b2 4.5 -3.4 b3 9.0 -1.8}
+    strap nwell -10.5 $well_bottom 10.5 -1.0
+    foreach {net x y} $inverters bit {0 1 2 3} {
+        set input [mirror_inverter $x $xip_width $xin_width $xi_length $pfet_top $nfet_top]
+        mirror_via via1 $x $input
+        strap metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$input + 0.2}]
+        pin trim$bit metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$floor + 0.3}]
+        set output [expr {$x + 0.685}]
+        mirror_riser $output $y
+        lassign [dict get $strap $net] strap_x
+        mirror_via via3 $strap_x $y
+        strap metal3 [expr {min($output, $strap_x) - 0.19}] [expr {$y - 0.17}] \
+            [expr {max($output, $strap_x) + 0.19}] [expr {$y + 0.17}]
+        dict lappend reach $net $y
+    }
+
+    # LEVEL SHIFT AND BUSES
+    set vss_y [expr {$vss_top - 0.325}]
+    foreach side {-1 1} gate {gp gn} diode {dp dn} {
+        lassign [mirror_shift $side $sizes [expr {abs([lindex [dict get $strap $gate] 0])}] \
+            [expr {abs([lindex [dict get $strap $diode] 0])}] $shift_top $vbshift_y $vss_top] \
+            resistor_y bar far
+        dict lappend reach $gate $resistor_y $bar
+    }
+    set span [expr {abs($far) + 0.6}]
+    strap psubdiff -$span [expr {$vss_top - 0.53}] $span [expr {$vss_top - 0.12}]
+    strap locali -$span [expr {$vss_top - 0.49}] $span [expr {$vss_top - 0.16}]
+    strap psubdiffcont [expr {0.15 - $span}] [expr {$vss_top - 0.41}] [expr {$span - 0.15}] [expr {$vss_top - 0.24}]
+    strap viali [expr {0.15 - $span}] [expr {$vss_top - 0.41}] [expr {$span - 0.15}] [expr {$vss_top - 0.24}]
+    strap metal1 -$span [expr {$vss_top - 0.65}] $span $vss_top
+    lassign [dict get $strap vss] x
+    mirror_riser $x $vss_y
+    mirror_via via3 $x $vss_y
+    dict lappend reach vss $vss_y
+    set sink [expr {abs([lindex [dict get $strap gp] 0]) - 2.4}]
+    strap metal3 [expr {-$sink - 0.2}] [expr {$vbshift_y - 0.2}] [expr {$sink + 0.2}] [expr {$vbshift_y + 0.2}]
+
+    # straps
+    dict for {net ys} $reach {
+        lassign [dict get $strap $net] x width
+        set ys [lsort -real $ys]
+        strap metal4 [expr {$x - $width / 2}] [expr {[lindex $ys 0] - 0.3}] \
+            [expr {$x + $width / 2}] [expr {[lindex $ys end] + 0.3}]
+    }
+
+    # VDD
+    # The straps also feed a tap row under the array, since the bottom units are otherwise
+    # more than 15 um from an n tap.
+    strap nsubdiff [expr {-$edge + 0.1}] -0.9 [expr {$edge - 0.1}] -0.5
+    strap locali [expr {-$edge + 0.1}] -0.865 [expr {$edge - 0.1}] -0.535
+    strap nsubdiffcont [expr {-$edge + 0.25}] -0.785 [expr {$edge - 0.25}] -0.615
+    strap viali [expr {-$edge + 0.25}] -0.785 [expr {$edge - 0.25}] -0.615
+    strap metal1 [expr {-$edge + 0.1}] -0.95 [expr {$edge - 0.1}] -0.45
+    foreach column {-16 -12 -8 -4 4 8 12 16} {
+        set x [expr {$column * $pitch}]
+        for {set row 0} {$row < [llength $rows] + 2} {incr row} {
+            mirror_via via3 $x [expr {$row * $height + $supply}]
+        }
+        mirror_via via1 $x -0.7
+        mirror_via via2 $x -0.7
+        mirror_via via3 $x -0.7
+        strap metal3 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] -0.4
+        strap metal4 [expr {$x - 0.6}] -1.0 [expr {$x + 0.6}] [expr {$top - $height + $supply + 0.4}]
+    }
+
+    # PINS
+    pin vss metal1 -1.0 [expr {$vss_top - 0.65}] 1.0 $vss_top
+    pin vbshift metal3 -1.0 [expr {$vbshift_y - 0.2}] 1.0 [expr {$vbshift_y + 0.2}]
+    set x [expr {4 * $pitch}]
+    pin vdd metal4 [expr {$x - 0.6}] [expr {$top - 2.0}] [expr {$x + 0.6}] [expr {$top - 1.0}]
+    foreach net {dp dn outp outn} {
+        lassign [dict get $strap $net] x width
+        pin $net metal4 [expr {$x - $width / 2}] [expr {$top / 2 - 0.5}] [expr {$x + $width / 2}] [expr {$top / 2 + 0.5}]
+    }
+
+    write_cell mirror
+}
+
+# CELLS
+# CELLS in the environment narrows the run to some of the drawn cells
+set cells {load cg_pair cs_pair mirror}
+if {[info exists ::env(CELLS)]} {
+    set cells $::env(CELLS)
+}
+# Magic's batch mode goes on after a failed command, so a failure must end the run itself.
+foreach cell $cells {
+    if {[catch {draw_$cell} message]} {
+        puts stderr "core.tcl: $cell: $message"
+        exit 1
+    }
+}
+quit -noprompt

@@ -55,7 +55,8 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
   3. 435 ohm mirror degeneration and the CG source at 0.40 V: tt NF 4.75 dB, ss_cold S11 -6.9 dB.
   4. Mirror switches of twice the width: ss_cold S11 -5.0 dB, tt NF 4.62 dB, because the switch's own resistance was part of the degeneration.
   5. That and a 140 um CG device: ss_cold S11 -5.0 dB, tt Rin 90 ohm and NF 4.61 dB.
-- Kept: 550 ohm mirror degeneration, 10 um switches and the CG source at 0.43 V. `signoff run signoff/codina.toml` gives S11 -9.19 dB at tt and -4.38 dB at ss_cold. The s11 row stays open.
+- Kept in the first release: 550 ohm mirror degeneration, 10 um switches and the CG source at 0.43 V. `signoff run signoff/codina.toml` gave S11 -9.19 dB at tt and -4.38 dB at ss_cold.
+- Fix: the level-shifted diode. Its gate line sits 0.26 V (tt) below dp through a 13 kohm res_high_po carrying 20 uA from the vbshift sink, and a 10 pF MIM ties it to dp at RF. With a 10 kohm shift alone, S11 at ss_cold became -8.32 dB at code 8 (hand-run AC of the schematic). With the sizes below it is -8.60 dB on the extracted core (`signoff sim signoff/codina.toml ac --corner ss_cold`), and the stack is in doc/headroom.md.
 
 ## Noise figure over the limit at ss_hot and tt
 
@@ -77,3 +78,56 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Cause: the 600 um switch has less overdrive at the slow corner.
 - Run: `signoff sim signoff/codina.toml trim --corner ss_cold --samples 0`.
 - Open: the trim row is still met there (0.03 dB), so the switch is left for the next release.
+
+## Noise figure at the hot corners
+
+- Failed: after the level shift, NF is 5.34 dB at ff_hot and 5.15 dB at ss_hot on the extracted core, at 862 MHz in both cases, and 4.49 dB at tt (`signoff sim signoff/codina.toml noise --corner CORNER`).
+- Cause: every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors cut every degeneration drop. The CS channel noise is held near gamma/(k N) by the cancelling condition N = k gm2 Rs, so only k, N and gamma move it, and the pin capacitance limits all three. The per-device split is in doc/noise_breakdown.md.
+- Attempts, each a hand-run .noise and AC of the whole schematic in the fixture at code 10 (decks not kept), from a start of 5.46 dB at ff_hot (862 MHz), 5.03 dB at ss_hot and 4.54 dB at tt, with S11 at ss_cold -8.31 dB:
+  1. k through Cc of 40 pF in place of 20 pF (k 0.90 to 0.95): ff_hot 5.35 dB, ss_hot 4.95 dB, tt 4.45 dB, but S11 at ss_cold -8.09 dB.
+  2. Lower gamma through an M2 of L = 0.18 um at the same width: ff_hot 5.55 dB, ss_hot 5.23 dB, tt 4.67 dB, S11 at ss_cold -7.89 dB. L = 0.22 um was worse again. The gate area grows faster than gamma falls.
+  3. A larger shift (13 kohm, 0.26 V at tt) spent on 25% more sink degeneration, with the pin capacitance returned by an M2 of 950 um, a sink of 266 um and a 400 um test switch: ff_hot 5.16 dB, ss_hot 4.84 dB, tt 4.45 dB with the tester's codes (`signoff sim`, schematic), S11 at ss_cold -9.47 dB.
+  4. Twice the mirror degeneration (1 kohm) with a 15 kohm shift: ff_hot 5.09 dB, ss_hot 4.77 dB, tt 4.33 dB, but S11 at ss_cold -8.79 dB, since the CG device lost 25 mV of Vds. Narrower mirror units (6 um) with an 18 kohm shift gave ff_hot 5.25 dB.
+- Kept: attempt 3. Extraction then added the diode-node capacitance of the next entry, which brought ff_hot to 5.34 dB. The nf row stays open in signoff/pending with that figure.
+
+## Diode-node pole after extraction
+
+- Failed: the pole of the diode node falls from 2.1 GHz on the schematic to 1.27 GHz at tt and 1.08 GHz at ss_hot on the extracted core, below the 1.5 GHz that the noise budget assumes (`diode_pole_ghz` of the ac bench, `signoff sim signoff/codina.toml ac --corner tt`). NF at 862 MHz at tt rose from 4.32 to 4.49 dB.
+- Cause: the gate line and dp run as metal3 tracks along the three rows of the mirror array, and they carry about 350 fF of wiring to vss, vdd, the outputs and the unit sources, plus about 90 fF of Cb's bottom plate on dp (Magic's extraction of build/merged/mirror.spice).
+- Open: shorter gate-line straps, or Cb with its bottom plate kept off the array's tracks, would recover part of it.
+
+## Reference copies off after a degeneration change
+
+- Failed: with the sink replica's degeneration lengthened to 12.2 um, the CS current rose to 4.6 mA, the excess current at code 0 vanished and the tester could not pick a code (`signoff sim signoff/codina.toml cmloop --corner tt`, loop gain not above 0 dB).
+- Cause: the NMOS that sets vbtail copies the reference through its own degeneration, which stayed at 9.8 um, so every PMOS copy carried more than iref.
+- Fix: both degenerations are 12.2 um, and a comment in bias says that they must match.
+
+## Excess current at code 0 with the narrower CS device
+
+- Failed: with M2 at 950 um and its replica scaled to 25 um, I2 was 4.16 mA and the excess current at code 0 0.29 mA, 7% of I2 against the 10% of the budget (hand-run operating point, tt, code 0).
+- Cause: M2 and its replica sit at different drain voltages, so the ratio of widths is not the ratio of currents.
+- Fix: a 27 um replica. I2 is 3.87 mA and the excess at code 0 is 0.41 mA at ff_hot and 0.56 mA at tt (`signoff sim signoff/codina.toml cmloop --corner CORNER`).
+
+## Test switch leakage with 40 pF
+
+- Failed: `cs_leak` is 0.14 at tt and 0.20 at the slow process (tester conditions, 27 C and 1.8 V), above the 0.05 that keeps the pick on the cancelling code (`signoff sim signoff/codina.toml trim --corner tt`).
+- Cause: the leakage is about Ron w Cc, and Cc doubled while the switch shrank from 600 to 400 um for the pin capacitance. A switch that meets 0.05 with 40 pF would be about 1100 um and cost about 0.3 pF on the pin.
+- Kept: the trim row holds, because NF falls gently with the code. At tt the pick is code 11 and the CG noise is least at code 11; the NF excess at the pick is 0.05 dB.
+
+## Power-up transient stalled at ss_cold
+
+- Failed: the function bench did not finish in 30 minutes at ss_cold (`signoff sim signoff/codina.toml function --corner ss_cold`).
+- Cause: trapezoidal integration stalls about 0.83 us into the supply ramp, when vdd is near 1.42 V and the outputs rise quickly. The same deck ran to 900 ns at once with Gear's method, with rshunt or with a looser trtol.
+- Fix: the function and power benches run the ramp with Gear's method. The full function run at ss_cold then took 2.7 minutes on a loaded machine.
+
+## Transient benches slow on the extracted core
+
+- Failed: one iip2 run took about 6 CPU minutes with cg_pair and cs_pair extracted by Magic, against well under a minute on the schematic, which would have taken the 20 mismatch samples alone past a quarter of an hour on 8 cores.
+- Cause: Magic writes one instance a finger, about 1,300 MOS instances in the drawn cells (400 of them the mirror's dummies) against 46 in their schematics.
+- Fix: `make extract` joins parallel fingers and units of Magic's netlist into one instance with m and mult equal to their count (tcl/netlist.tcl), and keeps every parasitic capacitor. The LNA's benches simulate that netlist. The ac figures at tt agree with Magic's own netlist to the last printed digit (hand comparison of `signoff sim ... ac --corner tt` with and without the join). The 20 iip2 samples then took 15 CPU minutes in all, with the mirror still schematic.
+
+## CG input resistance at ff_cold
+
+- Failed: the cg_pair row misses its 80 ohm floor at ff_cold with 78.4 ohm on the extracted cell (`signoff run signoff/cg_pair.toml`), while the other corners give 100.9 to 115.5 ohm.
+- Cause: I1 is fixed by iref, so gm1 follows the mobility and threshold of the fast, cold device.
+- Open: S11 at ff_cold is -9.0 dB on the extracted core, so the row is listed in signoff/pending. A bias that raises I1 with temperature would narrow the spread.
