@@ -143,9 +143,9 @@ proc cg_pair_degeneration {cell width length units} {
 }
 
 proc draw_cg_pair {} {
-    set m1_width 100
+    set m1_width 90
     set m1_length 0.15
-    set m1_fingers 10
+    set m1_fingers 9
     set ms_width 266
     set ms_length 0.25
     set ms_fingers 26

@@ -4,7 +4,7 @@
 * REFERENCE, SINK REPLICA
 * the sink replica is 1/19 of a sink, on one of its 12.2 um degeneration units
 * the CG replica on top holds the sink replica at the CG source voltage, as in cg_pair
-xmrc iref vbcg rb vss sky130_fd_pr__nfet_01v8 w=5.26 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
+xmrc iref vbcg rb vss sky130_fd_pr__nfet_01v8 w=4.74 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
 xmref rb iref rr vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrref rr vss vss sky130_fd_pr__res_high_po w=1.41 l=12.2 m=1
 
@@ -30,7 +30,7 @@ xcsh vbshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 * CG GATE
 * CG replica at the CG current density above 4.5 kohm, so the CG source sits near 0.46 V and the sink keeps 0.15 V
 xmpcg vbcg vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=5.26 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
+xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=4.74 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
 xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=19.3 m=1
 xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 

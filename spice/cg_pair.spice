@@ -2,9 +2,9 @@
 .subckt cg_pair inp inn dp dn vbcg vbsink vss
 
 * COMMON-GATE DEVICES
-* gm+gmb near 20 mS at 1.9 mA sets the 50 ohm half-circuit input
-xm1p dp vbcg inp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
-xm1n dn vbcg inn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
+* 90 um at 1.9 mA keeps Rin within 20% of 100 ohm from ff_cold to the hot corners
+xm1p dp vbcg inp vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=16.3 as=16.3 pd=103.26 ps=103.26
+xm1n dn vbcg inn vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=16.3 as=16.3 pd=103.26 ps=103.26
 
 * SINKS
 * L=0.25 keeps the drain junction on the input small; 266 um at 7 uA/um leaves 0.11 V of Vdsat

@@ -4,9 +4,12 @@ Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 t
 
 Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/13. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current and holds the outputs at the level of the diode nodes.
 
+The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0.26 V at tt) below its diode node through a 13 kohm resistor that carries 20 uA from a small sink, and a 10 pF MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners (doc/headroom.md).
+
 ```
             vdd ──────────┬──────────────────────────┬──────── vdd
-                    mirror│ (13 diode + 45 units)    │
+                    mirror│ (13 diode + 45 units),   │
+                          │ gates at dp - Vshift     │
      inp ──┬──► CG M1p ──►dp ══ N·i ══► outn ◄── M2cp ◄── CS M2p ◄── Cc ◄── inp
            │      │ gate vbcg           │  ▲           gate bias Rg, test switch to vbcs
           sink    │                     │  └── M5n (CM sink) ◄── vcmfb
@@ -29,58 +32,59 @@ Each half has a common-gate (CG) device that sets the input match and a cascoded
 
 ## Results
 
-The table comes from `signoff run signoff/codina.toml` (the CI run) at the four locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every figure is simulated on the schematic, with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V.
+The table comes from `bash .ci/run` on a clean clone, which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The four drawn cells (load, cg_pair, cs_pair and mirror) are simulated on their extracted netlists, and cmfb and bias on their schematics with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| gain, 48 to 862 MHz | at least 12 dB | 13.70 dB | ss_hot | met |
-| s11, 48 to 862 MHz | at most -8 dB | -4.38 dB | ss_cold | missed (tt -9.19 dB) |
-| nf, 100 to 862 MHz | at most 4.5 dB | 5.06 dB | ss_hot | missed (tt 4.52 dB) |
-| nf_stretch | at most 3.5 dB | 4.52 dB | tt | missed, stretch |
-| trim, NF excess at 500 MHz | at most 0.2 dB | 0.057 dB | tt | met |
-| trim_mismatch | at most 0.2 dB | 0.097 dB | tt sample 14 | met |
-| iip2 | at least +25 dBm | +42.4 dBm | tt sample 12 | met |
-| iip3 | at least -12 dBm | -4.84 dBm | ss_cold | met |
-| iip3_stretch | at least -8 dBm | +2.70 dBm | tt | met, stretch |
-| power at code 15 | at most 35 mW | 31.1 mW | tt | met |
-| cm_stability, phase margin | at least 45 deg | 53.0 deg | ss_cold | met |
-| function_tt, gain after power-up | at least 12 dB | 17.75 dB | tt | met |
-| function, gain after power-up | at least 12 dB | 16.05 dB | ss_hot | met |
-| model | at most 0.5 dB | | | not built |
+RESULTS_TABLE
 
-The open rows and the parts not yet built are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The core is not drawn yet, so no figure comes from an extracted layout.
+The open rows and the parts not yet built are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts. The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
+
+## Layout
+
+`layout/core.tcl` draws the four core cells in Magic from the kit's device generators and writes one GDS a cell under `build/layout/`. Each cell has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that cell alone at the five corners.
+
+| Cell | Area | Row of its own configuration | Matching |
+|---|---|---|---|
+| load | CELL_AREA_load um2 | RL between 1.7 and 2.7 kohm | one straight resistor |
+| cg_pair | CELL_AREA_cg_pair um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror | p and n halves in mirror image |
+| cs_pair | CELL_AREA_cs_pair um2 | k gm2 at least 46 mS | p and n halves in mirror image, M2 and its cascode in one diffusion |
+| mirror | CELL_AREA_mirror um2 | N at code 8 between 2.80 and 3.05 | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
+
+![mirror layout](doc/mirror.png)
+
+The LNA's benches simulate Magic's extraction (capacitance only) with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`make extract`, `tcl/netlist.tcl`). Every parasitic capacitor is kept. The join keeps the kit's mismatch scaling and cuts the transient benches about tenfold. Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time. It raises Cc and Cb by about 5% and k by about 0.4%, and is left as extracted.
 
 ## Getting started
 
-On a fresh machine of this project's kind (ngspice, signoff and the SKY130 PDK under `$PDK_ROOT` come with it):
+On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, signoff and the SKY130 PDK under `$PDK_ROOT` come with it):
 
 | Purpose | Command |
 |---|---|
-| Main job: every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
+| Main job: draw and extract the core, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
 | Tests: unit tests, then the whole sign-off | `bash .ci/run` |
 
-`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off.
+`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. Outside CI, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/codina.toml` runs every bench at every corner and sample and holds each figure to the limits in `signoff/codina.limits.toml`, which is a locked copy and is never edited here. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/codina.toml` runs every bench at every corner and sample and holds each figure to the limits in `signoff/codina.limits.toml`, which is a locked copy and is never edited here, as is `signoff/corners.toml`. `make signoff` also runs the four cells' own configurations. The configurations in `signoff/extra/` serve the make targets outside CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file (cg_pair, cs_pair, mirror, load, cmfb, bias) and the top level codina_lna |
+| layout/ | `core.tcl`, the Magic script that draws the core, and `png.py`, which writes a layout PNG |
 | bench/ | the board fixture, the production tester, one deck per bench, and `run.tcl`, which picks the trim code before each measurement |
-| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`) and ngspice helpers (`spice.tcl`) |
-| tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/` |
-| signoff/ | the configuration, the locked limits and corners, and the pending list |
-| doc/ | the design review table and the design failures |
+| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units (`netlist.tcl`) and the noise grouping (`breakdown.tcl`) |
+| tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/`, and the planted faults in `tests/faults/` |
+| signoff/ | the LNA's configuration, one configuration a drawn cell, the locked limits and corners, the pending list, and `extra/` for the targets outside CI |
+| doc/ | the design review table, the design failures, the stack headroom, the noise breakdown, the crossings and the layout PNGs |
 
 ## Benches
 
 | Bench | Rows | What it does |
 |---|---|---|
-| ac | gain, s11 | AC from 48 to 862 MHz, 40 points a decade |
+| ac | gain, s11 | AC from 48 to 862 MHz, 40 points a decade; also prints Re and Im of Zin at 48, 100, 500 and 862 MHz, each element of the CG stack, the CG device's and sink's Vdsat, Vshift and the diode-node pole |
 | noise | nf, nf_stretch | .noise from 100 to 862 MHz; the source resistors are noiseless and the 290 K source noise is added to the input-referred noise |
 | trim | trim, trim_mismatch | NF at 500 MHz at all 16 codes at 27 C and 1.8 V, and at the corner's own temperature and supply; also prints `cancel_code` (least CG channel noise) and `cs_leak` |
 | iip2 | iip2 | two tones at 100 and 140 MHz, -30 dBm each, product at 240 MHz, over whole periods of 50 ns |
@@ -88,5 +92,13 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | power | power | transient at code 15 from a 0 V supply, mean power from 10 to 12 us |
 | cmloop | cm_stability | Tian's double injection at the break between vcmfb and the M5 gates, codes 0 and 15; also prints the M5 current at code 0 |
 | function | function_tt, function | supply ramp over 1 us, then a 100 MHz tone at -30 dBm, gain once vcmfb has settled |
+| load, cg_pair, cs_pair, mirror | the cells' own rows | each cell loaded by its next stage, in its own configuration |
 
 Every bench except power and cmloop first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
+
+## Planted faults
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (34.6 deg at ss_cold) |
+| `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |

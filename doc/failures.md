@@ -81,7 +81,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Noise figure at the hot corners
 
-- Failed: after the level shift, NF is 5.34 dB at ff_hot and 5.15 dB at ss_hot on the extracted core, at 862 MHz in both cases, and 4.49 dB at tt (`signoff sim signoff/codina.toml noise --corner CORNER`).
+- Failed: after the level shift, NF is 5.34 dB at ff_hot and 5.14 dB at ss_hot on the extracted core, at 862 MHz in both cases, and 4.49 dB at tt (`signoff sim signoff/codina.toml noise --corner CORNER`).
 - Cause: every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors cut every degeneration drop. The CS channel noise is held near gamma/(k N) by the cancelling condition N = k gm2 Rs, so only k, N and gamma move it, and the pin capacitance limits all three. The per-device split is in doc/noise_breakdown.md.
 - Attempts, each a hand-run .noise and AC of the whole schematic in the fixture at code 10 (decks not kept), from a start of 5.46 dB at ff_hot (862 MHz), 5.03 dB at ss_hot and 4.54 dB at tt, with S11 at ss_cold -8.31 dB:
   1. k through Cc of 40 pF in place of 20 pF (k 0.90 to 0.95): ff_hot 5.35 dB, ss_hot 4.95 dB, tt 4.45 dB, but S11 at ss_cold -8.09 dB.
@@ -128,6 +128,25 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## CG input resistance at ff_cold
 
-- Failed: the cg_pair row misses its 80 ohm floor at ff_cold with 78.4 ohm on the extracted cell (`signoff run signoff/cg_pair.toml`), while the other corners give 100.9 to 115.5 ohm.
+- Failed: the cg_pair row missed its 80 ohm floor at ff_cold with 78.4 ohm on the extracted cell (`signoff run signoff/cg_pair.toml`), while the other corners gave 100.9 to 115.5 ohm.
 - Cause: I1 is fixed by iref, so gm1 follows the mobility and threshold of the fast, cold device.
-- Open: S11 at ff_cold is -9.0 dB on the extracted core, so the row is listed in signoff/pending. A bias that raises I1 with temperature would narrow the spread.
+- Fix: a CG device of 90 um in place of 100 um, with its replica in bias scaled to match. Rin runs from 80.3 ohm at ff_cold to 116.2 ohm at ss_hot on the extracted cell.
+
+## Trim span at the fast process
+
+- Failed: with the 100 um CG device, the tester refused the fast process, because the target Rin/Rs of 0.946 lay more than half a step below the ratio of code 15, 0.956 (`signoff sim signoff/codina.toml ac --corner ff_cold`).
+- Cause: the ratio rule picks N near k gm2 Rs (1 + Rin/Rk), and k gm2 of the fast process at 27 C puts that at the top of the span. The tt pick is code 11 and the ss pick code 8, so the span is not centred.
+- Attempts: the 90 um CG device of the previous entry leaves the target 0.0013 inside half a step at code 15. A CS replica of 28 um in place of 27 um (I2 3.6% lower) moved every pick one code down, to 10, 7 and 14, but took NF at tt to 4.53 dB (`signoff sim ... noise --corner tt`).
+- Kept: the 27 um replica. The fast process picks code 15 at the top of the span. Twelve diode units would centre the span, but not with a common centroid of the present array.
+
+## Common-mode loop margin after extraction
+
+- Failed: with the mirror extracted, the CM loop's phase margin at ss_cold fell from 49.8 to 46.7 deg at code 0, against 45 deg (`signoff sim signoff/codina.toml cmloop --corner ss_cold`).
+- Cause: the extracted output and diode nodes carry more capacitance, which lowers the non-dominant poles.
+- Fix: the compensation capacitor is two 30 x 30 um units (3.6 pF). The margin at ss_cold is 55.3 deg.
+
+## CS gates settling into the function window
+
+- Failed: with Cc of 40 pF and Rg of 23 kohm, vcmfb settled only 9.55 us after the start of the ramp at ss_cold, 0.25 us before the window of the function bench (`signoff sim signoff/codina.toml function --corner ss_cold`).
+- Cause: the CS gates return to vbcs through Rg and Cc, and the time constant doubled with Cc.
+- Fix: Rg of 11.5 kohm, which keeps the high-pass corner near 350 kHz. vcmfb settles at 6.63 us at ss_cold and 5.59 us at tt.
