@@ -129,7 +129,9 @@ the first release. Rows 13 to 18 keep its findings.
        degeneration, so the uncancelled CG share grows at 862 MHz.
      - serious
      - The gate line is bypassed to dp by Cb, and the mirror keeps
-       10 um units with 550 ohm.
+       10 um units with 550 ohm. On the extracted core the pole is
+       1.08 GHz at ss_hot and 1.28 GHz at tt, below its 1.5 GHz budget,
+       because of the mirror's gate-line wiring (doc/failures.md).
      - ``ac`` bench prints ``diode_pole_ghz`` at every corner; ``nf`` row
        at 862 MHz (CI)
    * - 15

@@ -34,7 +34,24 @@ The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0
 
 The table comes from `bash .ci/run` on a clean clone, which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The four drawn cells (load, cg_pair, cs_pair and mirror) are simulated on their extracted netlists, and cmfb and bias on their schematics with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| gain, 48 to 862 MHz | at least 12 dB | 13.39 dB | ff_hot | extracted core | met |
+| s11, 48 to 862 MHz | at most -8 dB | -8.56 dB | ss_cold | extracted core | met |
+| nf, 100 to 862 MHz | at most 4.5 dB | 5.34 dB | ff_hot | extracted core | missed (ss_hot 5.14 dB, tt 4.49 dB) |
+| nf_stretch | at most 3.5 dB | 4.49 dB | tt | extracted core | missed, stretch |
+| trim, NF excess at 500 MHz | at most 0.2 dB | 0.112 dB | ss_cold | extracted core | met |
+| trim_mismatch | at most 0.2 dB | 0.079 dB | tt sample 12 | extracted core | met |
+| iip2 | at least +25 dBm | +41.1 dBm | tt sample 3 | extracted core | met |
+| iip3 | at least -12 dBm | +0.70 dBm | ff_cold | extracted core | met |
+| iip3_stretch | at least -8 dBm | +1.31 dBm | tt | extracted core | met, stretch |
+| power at code 15 | at most 35 mW | 31.7 mW | tt | extracted core | met |
+| cm_stability, phase margin | at least 45 deg | 55.3 deg | ss_cold | extracted core | met |
+| function_tt, gain after power-up | at least 12 dB | 17.85 dB | tt | extracted core | met |
+| function, gain after power-up | at least 12 dB | 16.05 dB | ff_hot | extracted core | met |
+| model | at most 0.5 dB | | | | not built |
+
+"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 571 s on 8 cores, while `make crossings` ran beside it.
 
 The open rows and the parts not yet built are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts. The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
 
@@ -44,14 +61,16 @@ The open rows and the parts not yet built are listed in `signoff/pending`, and t
 
 | Cell | Area | Row of its own configuration | Matching |
 |---|---|---|---|
-| load | CELL_AREA_load um2 | RL between 1.7 and 2.7 kohm | one straight resistor |
-| cg_pair | CELL_AREA_cg_pair um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror | p and n halves in mirror image |
-| cs_pair | CELL_AREA_cs_pair um2 | k gm2 at least 46 mS | p and n halves in mirror image, M2 and its cascode in one diffusion |
-| mirror | CELL_AREA_mirror um2 | N at code 8 between 2.80 and 3.05 | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
+| load | 42 um2 | RL between 1.7 and 2.7 kohm | one straight resistor |
+| cg_pair | 3,050 um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror | p and n halves in mirror image |
+| cs_pair | 56,267 um2 | k gm2 at least 46 mS | p and n halves in mirror image, M2 and its cascode in one diffusion |
+| mirror | 32,912 um2 | N at code 8 between 2.80 and 3.05 | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
+
+In the CI run every cell passed DRC and LVS, and every row of its own configuration was met at the five corners. The areas are the figures of those runs.
 
 ![mirror layout](doc/mirror.png)
 
-The LNA's benches simulate Magic's extraction (capacitance only) with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`make extract`, `tcl/netlist.tcl`). Every parasitic capacitor is kept. The join keeps the kit's mismatch scaling and cuts the transient benches about tenfold. Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time. It raises Cc and Cb by about 5% and k by about 0.4%, and is left as extracted.
+The LNA's benches simulate Magic's extraction (capacitance only) with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`make extract`, `tcl/netlist.tcl`). Every parasitic capacitor is kept. The join keeps the kit's mismatch scaling and made one iip2 run about eight times faster. Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time. It raises Cc and Cb by about 5% and k by about 0.4%, and is left as extracted.
 
 ## Getting started
 
