@@ -51,7 +51,7 @@ The table comes from `bash .ci/run` on a clean clone, which runs `signoff run si
 | function, gain after power-up | at least 12 dB | 16.05 dB | ff_hot | extracted core | met |
 | model | at most 0.5 dB | | | | not built |
 
-"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 571 s on 8 cores, while `make crossings` ran beside it.
+"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 612 s on 8 cores.
 
 The open rows and the parts not yet built are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts. The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
 
