@@ -32,18 +32,20 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
      - NF falls steadily towards code 0, so a pick at code 11 or above
        misses the trim row.
      - serious
-     - M5 is degenerated (100 ohm). On the schematic at tt the slope is the
-       other way (``signoff sim signoff/codina.toml trim --corner tt``):
-       NF falls from 4.49 dB at code 0 to 4.24 dB at code 15, because the CS
-       noise falls with N.
+     - M5 is degenerated (100 ohm). On the extracted core at tt the slope
+       is the other way (trim bench in the CI run, ``bash .ci/run``): NF at
+       500 MHz falls from 4.43 dB at code 0 to 4.15 dB at code 15, because
+       the CS noise falls with N.
      - ``trim`` and ``trim_mismatch`` rows; the ``trim`` bench prints
        ``best_code`` and the NF at codes 0, 8 and 15 (CI)
    * - 4
      - A test switch of ordinary size leaves the CS path live and moves the
        pick by up to 8 codes.
      - serious
-     - 600 um switches against 20 pF, Ron below 0.05/(w Cc) at 100 MHz at
-       tt. The slow corner still misses (doc/failures.md).
+     - In the first release 600 um switches against 20 pF met
+       0.05/(w Cc) at tt. The 400 um switches against the 40 pF of the
+       second release leave ``cs_leak`` at 0.14 at tt and 0.22 at the slow
+       process, and the trim rows still hold (doc/failures.md).
      - ``trim`` bench prints ``cs_leak`` and ``cancel_code`` beside
        ``trim_code`` at every corner and sample (CI)
    * - 5
@@ -96,8 +98,8 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
    * - 12
      - The diode-node pole can't reach 3 GHz with all unit gates on it.
      - minor
-     - Budget above 2 GHz. With the degenerated mirror of this design the
-       pole is estimated by hand near 1.2 GHz, and NF rises towards 862 MHz.
+     - Budget above 2 GHz, lowered to 1.5 GHz in the second round. The
+       ``ac`` bench now prints the pole, which row 14 gives.
      - ``nf`` row at 862 MHz (CI)
 
 Second round

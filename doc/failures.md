@@ -77,7 +77,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: `cs_leak` is 0.067 at ss_cold, above the 0.05 that keeps the pick on the cancelling code, while it is 0.044 at tt.
 - Cause: the 600 um switch has less overdrive at the slow corner.
 - Run: `signoff sim signoff/codina.toml trim --corner ss_cold --samples 0`.
-- Open: the trim row is still met there (0.03 dB), so the switch is left for the next release.
+- Open in the first release: the trim row was still met there (0.03 dB). The 40 pF Cc of the second release made the leakage larger, as the entry on the test switch with 40 pF says.
 
 ## Noise figure at the hot corners
 
@@ -110,9 +110,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Test switch leakage with 40 pF
 
-- Failed: `cs_leak` is 0.14 at tt and 0.20 at the slow process (tester conditions, 27 C and 1.8 V), above the 0.05 that keeps the pick on the cancelling code (`signoff sim signoff/codina.toml trim --corner tt`).
+- Failed: `cs_leak` is 0.14 at tt and 0.22 at the slow process (tester conditions, 27 C and 1.8 V), above the 0.05 that keeps the pick on the cancelling code (trim bench in the CI run, `bash .ci/run`, extracted core).
 - Cause: the leakage is about Ron w Cc, and Cc doubled while the switch shrank from 600 to 400 um for the pin capacitance. A switch that meets 0.05 with 40 pF would be about 1100 um and cost about 0.3 pF on the pin.
-- Kept: the trim row holds, because NF falls gently with the code. At tt the pick is code 11 and the CG noise is least at code 11; the NF excess at the pick is 0.05 dB.
+- Kept: the trim row holds, because NF falls gently with the code. In the same run the pick and the code of least CG noise are 11 and 10 at tt, 8 and 11 at the slow process and 15 and 13 at the fast one, and the NF excess at the pick is at most 0.11 dB (ss_cold).
 
 ## Power-up transient stalled at ss_cold
 
