@@ -1,17 +1,17 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
-BENCHES := ac noise trim iip2 iip3 power cmloop function
+BENCHES := ac noise trim iip2 iip3 power cmloop function model
 DRAWN := load cg_pair cs_pair mirror
 CROSSINGS := ss_low_passives ff_high_passives ff_cold_low_supply ss_hot_high_supply tt_cold tt_hot
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all layout extract pictures unit signoff test noise-breakdown crossings clean
+.PHONY: all layout extract model pictures unit signoff test noise-breakdown crossings clean
 
 # MAIN JOB
 # every bench at one corner, one table; a missed row is reported, not fatal
-all: extract
+all: extract model
 	@rm -f build/table.md
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/codina.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).txt 2>&1; \
@@ -38,6 +38,13 @@ extract: layout
 		tclsh tcl/netlist.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
+# VERILOG-A MODEL
+model: build/model/codina.osdi
+
+build/model/codina.osdi: model/codina.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 pictures: layout
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
@@ -45,7 +52,7 @@ pictures: layout
 unit:
 	tclsh tests/all.tcl
 
-signoff: extract
+signoff: extract model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

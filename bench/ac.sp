@@ -32,6 +32,9 @@ let gain_min = vecmin(gain)
 let s11_max = vecmax(s11)
 echo figure gain_min_db = $&gain_min
 echo figure s11_max_db = $&s11_max
+* the curves for the datasheet
+set wr_singlescale
+wrdata ac_band.txt gain s11
 
 * INPUT IMPEDANCE
 let zin_re = real(zin)

@@ -9,6 +9,12 @@ foreach step $codes {
     lappend figures [measure::nf_added_db $vn 100.0]
     lappend cg_noise $cg
 }
+set channel [open [file join $dir nf_code.txt] w]
+foreach step $codes {
+    puts $channel "$step [measure::nf_added_db [lindex [dict get $corner $step] 0] 100.0] [lindex $figures $step]"
+}
+close $channel
+
 set best_code [measure::lowest_key $codes $figures]
 set best [lindex $figures $best_code]
 set cancel_code [measure::lowest_key $codes $cg_noise]

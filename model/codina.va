@@ -1,0 +1,112 @@
+// Codina LNA, behavioural model of one side at one trim code, fitted to block simulations by
+// bench/model.tcl. model/codina.spice joins two sides and the load into the macro.
+//
+// The pin voltage v drives the CG device, whose drain current g1*v enters the diode node. The
+// mirror copies the diode node's current to the output N(code) times, through the pole of gd and
+// cd, and the output units' gate-drain capacitance cfb loads the diode node with the output
+// swing. The CS device adds kgm2*v at the same output, through the pole fcs of its cascode, so
+// with the output admittance Yout of the side and the load
+//
+//     i_out = -(N(code) * g1 * gd / (gd + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v
+//     v_out = i_out / Yout
+//
+// N(code) = n_fixed + n_bit0*b0 + n_bit1*b1 + n_bit2*b2 + n_bit3*b3 follows the mirror's binary
+// groups, and the output conductance and capacitance grow by go_unit and co_unit a unit of N.
+// Each path carries a second- and a third-order term in v, which fade as 1/(1 + (v/vlim)^4), so
+// the pin's current rises with v everywhere and the operating point has one solution. The fading
+// changes the sixth order and up, and below vlim/3 the two terms hold within 1.3%.
+//
+// The CG device's noise flows in its own branch, from the pin to the diode node, so it cancels at
+// the output where N(code) * g1 * gd / (gd + s*cd) meets kgm2 * (Rs || 1/gx), and the rest of it
+// is the uncancelled share. The sinks' noise enters the pin, the diode side's the diode node, and
+// the CS pair's, the output units' and the CM sinks' the output; the trimmed units' noise grows
+// with their share of N. Each noise current is a white part
+// in A^2/Hz and a flicker part in A^2 over f.
+//
+// Continuous time only: no cross, timer, transition, idtmod or absdelay.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module codina_side(in, out, vss);
+    inout in, out, vss;
+    electrical in, out, vss, d, g;
+
+    (*type="instance"*) parameter integer code = 8 from [0:15];   // trim code, trim3 the MSB
+    parameter real vin_dc = 0.45;         // pin voltage at rest, V
+    parameter real vout_dc = 0.9;         // output voltage at rest, V
+    parameter real vlim = 0.05 from (0:inf);  // pin swing where the curvature terms fade, V
+    // pin
+    parameter real gx = 0.5m;             // pin conductance besides the CG device, S
+    parameter real cin = 2.8p;            // pin capacitance, F
+    // CG path
+    parameter real g1 = 19.5m;            // CG drain current over pin voltage, S
+    parameter real a2cg = 0;              // second order, A/V^2
+    parameter real a3cg = 0;              // third order, A/V^3
+    parameter real gd = 6.2m;             // diode-node conductance, S
+    parameter real cd = 0.63p;            // diode-node capacitance, F
+    parameter real cfb = 60f;             // output units' gate-drain capacitance, F
+    parameter real n_fixed = 2.3;         // mirror ratio of the fixed units
+    parameter real n_bit0 = 0.077;        // ratio that trim bit 0 adds
+    parameter real n_bit1 = 0.154;
+    parameter real n_bit2 = 0.308;
+    parameter real n_bit3 = 0.615;
+    // CS path
+    parameter real kgm2 = 54m;            // CS drain current over pin voltage, S
+    parameter real fcs = 6G from (0:inf); // pole of the CS path, Hz
+    parameter real a2cs = 0;              // second order, A/V^2
+    parameter real a3cs = 0;              // third order, A/V^3
+    // output
+    parameter real go_fixed = 1.5m;       // output conductance with no mirror units, S
+    parameter real go_unit = 0.3m;        // output conductance a unit of N, S
+    parameter real co_fixed = 0.7p;       // output capacitance with no mirror units, F
+    parameter real co_unit = 20f;         // output capacitance a unit of N, F
+    // noise currents
+    parameter real sink_w = 0 from [0:inf);
+    parameter real sink_f = 0 from [0:inf);
+    parameter real cg_w = 0 from [0:inf);
+    parameter real cg_f = 0 from [0:inf);
+    parameter real diode_w = 0 from [0:inf);
+    parameter real diode_f = 0 from [0:inf);
+    parameter real fixed_units_w = 0 from [0:inf);
+    parameter real fixed_units_f = 0 from [0:inf);
+    parameter real trim_units_w = 0 from [0:inf);   // a unit of N - n_fixed
+    parameter real trim_units_f = 0 from [0:inf);
+    parameter real cs_w = 0 from [0:inf);
+    parameter real cs_f = 0 from [0:inf);
+    parameter real cm_w = 0 from [0:inf);
+    parameter real cm_f = 0 from [0:inf);
+
+    real v, n, fade;
+
+    analog begin
+        v = V(in, vss) - vin_dc;
+        fade = 1 / (1 + pow(v / vlim, 4));
+        n = n_fixed + n_bit0 * (code % 2) + n_bit1 * ((code / 2) % 2)
+            + n_bit2 * ((code / 4) % 2) + n_bit3 * (code / 8);
+
+        // pin: the sinks and the CS coupling besides the CG device
+        I(in, vss) <+ gx * v + cin * ddt(V(in, vss));
+        I(in, vss) <+ white_noise(sink_w, "sink") + flicker_noise(sink_f, 1, "sink");
+
+        // CG path into the diode node
+        I(in, d) <+ g1 * v + (a2cg * v * v + a3cg * v * v * v) * fade;
+        I(in, d) <+ white_noise(cg_w, "cg") + flicker_noise(cg_f, 1, "cg");
+        I(d, vss) <+ gd * V(d, vss) + cd * ddt(V(d, vss));
+        I(d, vss) <+ white_noise(diode_w, "diode") + flicker_noise(diode_f, 1, "diode");
+        I(d, out) <+ cfb * ddt(V(d, out));
+
+        // CS path: g carries v through the pole, on a 1 S scale
+        I(g, vss) <+ V(g, vss) - v + ddt(V(g, vss)) / (2 * `M_PI * fcs);
+
+        // output: the mirror's copy, the CS path and the output admittance
+        I(out, vss) <+ n * gd * V(d, vss);
+        I(out, vss) <+ kgm2 * V(g, vss) + (a2cs * V(g, vss) * V(g, vss) + a3cs * V(g, vss) * V(g, vss) * V(g, vss)) * fade;
+        I(out, vss) <+ (go_fixed + go_unit * n) * (V(out, vss) - vout_dc)
+                       + (co_fixed + co_unit * n) * ddt(V(out, vss));
+        I(out, vss) <+ white_noise(fixed_units_w + trim_units_w * (n - n_fixed), "units")
+                       + flicker_noise(fixed_units_f + trim_units_f * (n - n_fixed), 1, "units");
+        I(out, vss) <+ white_noise(cs_w, "cs") + flicker_noise(cs_f, 1, "cs");
+        I(out, vss) <+ white_noise(cm_w, "cm") + flicker_noise(cm_f, 1, "cm");
+    end
+endmodule
