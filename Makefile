@@ -6,8 +6,9 @@ CROSSINGS := ss_low_passives ff_high_passives ff_cold_low_supply ss_hot_high_sup
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+PLOT_PYTHON ?= python3
 
-.PHONY: all layout extract model pictures unit signoff test noise-breakdown crossings clean
+.PHONY: all layout extract model pictures unit signoff test noise-breakdown crossings records datasheet clean
 
 # MAIN JOB
 # every bench at one corner, one table; a missed row is reported, not fatal
@@ -85,6 +86,24 @@ crossings: extract
 		done; \
 	done
 	@cp build/records/crossings.md doc/crossings.md
+
+# IIP2, IIP3, noise and gain against code and temperature from the Verilog-A model
+records: extract model
+	tclsh doc/records.tcl
+
+# rows from the last make signoff, curves from the ac, noise and trim benches at the five corners
+datasheet: extract
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@for run in "ac ac_band ac" "noise noise_figure noise" "trim nf_code nf_code"; do \
+		set -- $$run; \
+		signoff sim signoff/codina.toml $$1 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 > build/datasheet/$$1.log 2>&1; \
+		grep '^row ' build/datasheet/$$1.log; \
+		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+			cp build/signoff/codina.sim.$$1/spec/$$1/$$corner/$$2.txt build/datasheet/$$3_$$corner.txt || { tail -n 20 build/datasheet/$$1.log; exit 1; }; \
+		done; \
+	done
+	$(PLOT_PYTHON) doc/datasheet.py build
 
 clean:
 	rm -rf build

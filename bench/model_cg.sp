@@ -29,6 +29,9 @@ cshn inn 0 {cshort}
 * DC current into the pins, swept for the curvature of the CG path
 iinjp 0 inp dc 0
 iinjn 0 inn dc 0
+* AC current into the diode nodes, for the CG devices' output conductance
+idrivep 0 dp dc 0 ac 0
+idriven 0 dn dc 0 ac 0
 
 * BLOCKS
 * vdp and vdn carry the CG drain currents from the diode nodes
@@ -156,10 +159,24 @@ wrdata cg_curve_p.txt v(inp) i(voutn)
 dc iinjn -600u 600u 50u
 wrdata cg_curve_n.txt v(inn) i(voutp)
 
-* NOISE AT CODE 8
-* pins shorted: the CG devices' noise reaches the drains, the sinks' noise the short
+* CG OUTPUT CONDUCTANCE AT CODE 8
+* pins shorted, the diode nodes driven; the diode-node voltage reaches the pins through it
 alterparam cshort=1u
 reset
+alter vsig acmag=0
+alter idrivep acmag=1
+alter idriven acmag=1
+ac lin 1 50meg 50meg
+let gds_p = real(i(vdp)/v(dp))
+let gds_n = real(i(vdn)/v(dn))
+echo gds_p = $&gds_p
+echo gds_n = $&gds_n
+alter vsig acmag=1
+alter idrivep acmag=0
+alter idriven acmag=0
+
+* NOISE AT CODE 8
+* pins shorted: the CG devices' noise reaches the drains, the sinks' noise the short
 noise v(ndp,ndn) vsig lin 1 20meg 20meg 1
 print all > cg_short_20meg.txt
 noise v(ndp,ndn) vsig lin 1 200meg 200meg 1

@@ -1,7 +1,8 @@
 * Noise figure, 100 to 862 MHz
 
 .control
-noise v(outp,outn) vsig dec 40 100meg 862meg
+* a linear sweep ends on 862 MHz, where a decade sweep stops at 841 MHz
+noise v(outp,outn) vsig lin 39 100meg 862meg
 setplot previous
 wrdata noise_input.txt inoise_spectrum
 .endc

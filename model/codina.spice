@@ -1,8 +1,7 @@
-* Codina LNA, behavioural model at one trim code, with the pins of the transistor macro
-* Two sides of model/codina.va (codina_side, compiled by make model) and the load between the
-* outputs. The .model cards codina_p and codina_n and the parameter codina_rl come from the
-* fit that bench/model.tcl writes. The trim code is the parameter code; the trim and test pins
-* are left unconnected inside, and the model is the LNA with test low.
+* Codina LNA model at one trim code, pins as the transistor macro
+* The .model cards codina_p and codina_n and the parameter codina_rl come from the model bench's
+* codina_parameters.spice. The trim and test pins are not connected inside, so the code is the
+* parameter code and the model is the LNA with test low.
 .subckt codina_lna inp inn outp outn vdd vss iref trim0 trim1 trim2 trim3 test
 nsidep inp outn vss codina_p code={code}
 nsiden inn outp vss codina_n code={code}

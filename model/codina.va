@@ -1,30 +1,3 @@
-// Codina LNA, behavioural model of one side at one trim code, fitted to block simulations by
-// bench/model.tcl. model/codina.spice joins two sides and the load into the macro.
-//
-// The pin voltage v drives the CG device, whose drain current g1*v enters the diode node. The
-// mirror copies the diode node's current to the output N(code) times, through the pole of gd and
-// cd, and the output units' gate-drain capacitance cfb loads the diode node with the output
-// swing. The CS device adds kgm2*v at the same output, through the pole fcs of its cascode, so
-// with the output admittance Yout of the side and the load
-//
-//     i_out = -(N(code) * g1 * gd / (gd + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v
-//     v_out = i_out / Yout
-//
-// N(code) = n_fixed + n_bit0*b0 + n_bit1*b1 + n_bit2*b2 + n_bit3*b3 follows the mirror's binary
-// groups, and the output conductance and capacitance grow by go_unit and co_unit a unit of N.
-// Each path carries a second- and a third-order term in v, which fade as 1/(1 + (v/vlim)^4), so
-// the pin's current rises with v everywhere and the operating point has one solution. The fading
-// changes the sixth order and up, and below vlim/3 the two terms hold within 1.3%.
-//
-// The CG device's noise flows in its own branch, from the pin to the diode node, so it cancels at
-// the output where N(code) * g1 * gd / (gd + s*cd) meets kgm2 * (Rs || 1/gx), and the rest of it
-// is the uncancelled share. The sinks' noise enters the pin, the diode side's the diode node, and
-// the CS pair's, the output units' and the CM sinks' the output; the trimmed units' noise grows
-// with their share of N. Each noise current is a white part
-// in A^2/Hz and a flicker part in A^2 over f.
-//
-// Continuous time only: no cross, timer, transition, idtmod or absdelay.
-
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -40,7 +13,8 @@ module codina_side(in, out, vss);
     parameter real gx = 0.5m;             // pin conductance besides the CG device, S
     parameter real cin = 2.8p;            // pin capacitance, F
     // CG path
-    parameter real g1 = 19.5m;            // CG drain current over pin voltage, S
+    parameter real g1 = 20m;              // CG drain current over pin voltage, drain held, S
+    parameter real gds = 1m;              // CG output conductance, S
     parameter real a2cg = 0;              // second order, A/V^2
     parameter real a3cg = 0;              // third order, A/V^3
     parameter real gd = 6.2m;             // diode-node conductance, S
@@ -79,18 +53,23 @@ module codina_side(in, out, vss);
 
     real v, n, fade;
 
+    // i_out = -(N(code) * g1 * gd / (gd + gds + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v, into Yout
     analog begin
         v = V(in, vss) - vin_dc;
-        fade = 1 / (1 + pow(v / vlim, 4));
         n = n_fixed + n_bit0 * (code % 2) + n_bit1 * ((code / 2) % 2)
             + n_bit2 * ((code / 4) % 2) + n_bit3 * (code / 8);
+
+        // The curvature terms fade beyond vlim, so the pin current rises with v everywhere and the
+        // operating point has one solution. Below vlim/3 they hold within 1.3%.
+        fade = 1 / (1 + pow(v / vlim, 4));
 
         // pin: the sinks and the CS coupling besides the CG device
         I(in, vss) <+ gx * v + cin * ddt(V(in, vss));
         I(in, vss) <+ white_noise(sink_w, "sink") + flicker_noise(sink_f, 1, "sink");
 
         // CG path into the diode node
-        I(in, d) <+ g1 * v + (a2cg * v * v + a3cg * v * v * v) * fade;
+        // its noise flows in the same branch, so the CS path cancels it at the output
+        I(in, d) <+ g1 * v - gds * V(d, vss) + (a2cg * v * v + a3cg * v * v * v) * fade;
         I(in, d) <+ white_noise(cg_w, "cg") + flicker_noise(cg_f, 1, "cg");
         I(d, vss) <+ gd * V(d, vss) + cd * ddt(V(d, vss));
         I(d, vss) <+ white_noise(diode_w, "diode") + flicker_noise(diode_f, 1, "diode");

@@ -19,6 +19,8 @@ The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0
                           load RL across outp,outn         DDA: (outp+outn) vs (dp+dn)
 ```
 
+A behavioural model in Verilog-A (model/codina.va, one side at one trim code, and model/codina.spice, the macro with its pins) gives the gain, noise and second- and third-order distortion at each code. The model bench fits its parameters to block simulations at each corner and holds the model to the transistor LNA at 500 MHz at all 16 codes. The datasheet is doc/datasheet.md, and the long records that use the model are in doc/records.md.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -74,14 +76,14 @@ The LNA's benches simulate Magic's extraction (capacitance only) with the parall
 
 ## Getting started
 
-On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, signoff and the SKY130 PDK under `$PDK_ROOT` come with it):
+On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, OpenVAF, signoff and the SKY130 PDK under `$PDK_ROOT` come with it):
 
 | Purpose | Command |
 |---|---|
 | Main job: draw and extract the core, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
 | Tests: unit tests, then the whole sign-off | `bash .ci/run` |
 
-`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. Outside CI, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module.
+`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 10 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
 
 ## Sign-off
 
@@ -92,12 +94,13 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file (cg_pair, cs_pair, mirror, load, cmfb, bias) and the top level codina_lna |
+| model/ | the Verilog-A model of one side (`codina.va`) and the macro built from two sides (`codina.spice`) |
 | layout/ | `core.tcl`, the Magic script that draws the core, and `png.py`, which writes a layout PNG |
 | bench/ | the board fixture, the production tester, one deck per bench, and `run.tcl`, which picks the trim code before each measurement |
-| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units (`netlist.tcl`) and the noise grouping (`breakdown.tcl`) |
+| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units (`netlist.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
 | tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the LNA's configuration, one configuration a drawn cell, the locked limits and corners, the pending list, and `extra/` for the targets outside CI |
-| doc/ | the design review table, the design failures, the stack headroom, the noise breakdown, the crossings and the layout PNGs |
+| doc/ | the datasheet and its generator, the model's records and their generator, the design review table, the design failures, the stack headroom, the noise breakdown, the crossings and the PNGs |
 
 ## Benches
 
@@ -111,9 +114,10 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | power | power | transient at code 15 from a 0 V supply, mean power from 10 to 12 us |
 | cmloop | cm_stability | Tian's double injection at the break between vcmfb and the M5 gates, codes 0 and 15; also prints the M5 current at code 0 |
 | function | function_tt, function | supply ramp over 1 us, then a 100 MHz tone at -30 dBm, gain once vcmfb has settled |
+| model | model | fits the model's parameters from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, then runs the model and the transistor LNA in the fixture at 500 MHz at all 16 codes and prints the greatest gap, `gain_error_db` |
 | load, cg_pair, cs_pair, mirror | the cells' own rows | each cell loaded by its next stage, in its own configuration |
 
-Every bench except power and cmloop first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
+Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
 
 ## Planted faults
 
@@ -121,3 +125,4 @@ Every bench except power and cmloop first runs the production tester at 27 C and
 |---|---|---|
 | `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (34.6 deg at ss_cold) |
 | `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |
+| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 swapped where the top level wires the mirror | signoff/codina.toml | model (0.65 dB at tt, `signoff sim signoff/codina.toml model --corner tt` on a patched copy) |

@@ -150,3 +150,33 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: with Cc of 40 pF and Rg of 23 kohm, vcmfb settled only 9.55 us after the start of the ramp at ss_cold, 0.25 us before the window of the function bench (`signoff sim signoff/codina.toml function --corner ss_cold`).
 - Cause: the CS gates return to vbcs through Rg and Cc, and the time constant doubled with Cc.
 - Fix: Rg of 11.5 kohm, which keeps the high-pass corner near 350 kHz. vcmfb settles at 6.63 us at ss_cold and 5.59 us at tt.
+
+## Mirror ratio measured with the outputs on the diode node
+
+- Failed: the first model bench held the mirror's outputs at their diode nodes at RF as well as at DC, as the mirror's own bench does, and its N of 2.30 at code 0 put the model 0.58 dB under the transistor LNA at 500 MHz at every code (model bench at tt, by hand on the tt netlist).
+- Cause: the mirror's output resistance is low, about 550 ohm a side at code 0, so an output that follows the diode node draws a current of its own. In the LNA the output swings against the diode node, not with it.
+- Fix: the bench finds the diode-node level with the outputs following, then holds them there as fixed sources. N is 2.03 at code 0, and the output admittance of the units goes into the model's output node.
+
+## CS output conductance with the pins left floating
+
+- Failed: the CS pair's output conductance came out 0.95 mS a side with both outputs driven in phase, against 0.33 mS in opposite phase, and the model's output node was 0.4 mS a side too lossy.
+- Cause: driven in phase, the outputs reach the CS gates through the cascode's capacitances, and the pins, held only by the 1 Gohm common-mode path of the source, follow. In the LNA the CG devices hold the pins in either mode.
+- Fix: the block benches drive the outputs in opposite phase, as the LNA does. The model then meets the transistors within 0.06 dB at 50 MHz at tt.
+
+## Model operating point on the wrong root
+
+- Failed: at ss_cold the model's gain at 500 MHz was 0.7 dB at code 15 against 17.9 dB on the transistors (`signoff sim signoff/codina.toml model --corner ss_cold`).
+- Cause: the CG path's third-order coefficient is -0.93 A/V^3 at ss_cold, and a cubic pin current has a second root near -0.6 V, where the operating point landed.
+- Fix: the second- and third-order terms fade as 1/(1 + (v/vlim)^4) with vlim of 50 mV, so the pin current rises with v everywhere. The fading changes the sixth order and up, and the two-tone records drive the pins with at most 14 mV a side. The model row is 0.13 dB at ss_cold.
+
+## Mirror noise against code
+
+- Failed: a split of the mirror's output noise into a diode part in N^2 and a units part in N gave the diode part a negative density (model bench at tt).
+- Cause: the 30 fixed output units make the same noise at every code, and only the 15 trimmed units grow with N, so the noise rose more slowly than N.
+- Fix: the bench measures the mirror's noise at codes 0, 8 and 15 and splits it three ways, N^2 for the diode side, a constant for the fixed units and N - n_fixed for the trimmed units.
+
+## Noise sweep short of 862 MHz
+
+- Failed: the noise bench swept 40 points a decade from 100 to 862 MHz, and ngspice's .noise ends such a sweep on its last point below the stop frequency, 841 MHz. The nf row and its 862 MHz figure were taken at 841 MHz (found by the datasheet's curve check on `signoff sim signoff/codina.toml noise --corner tt`). The AC sweeps of the ac bench do end on 862 MHz.
+- Cause: unlike .ac, ngspice's .noise adds no point at the stop frequency of a decade sweep.
+- Fix: the noise bench sweeps 39 linear points from 100 to 862 MHz. Noise figures quoted above this note "at 862 MHz" from the noise bench were taken at 841 MHz. The breakdown bench already ran single points at 862 MHz.

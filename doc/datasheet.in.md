@@ -1,0 +1,157 @@
+# Codina LNA datasheet
+
+Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 to 862 MHz on SKY130. It drives the up-conversion mixer of a double-conversion terrestrial and cable TV tuner.
+
+Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a 40 pF MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/13, which spans 2.31 to 3.46. The test pin switches the CS gates to their bias, which silences the CS path without moving its current.
+
+The mirror's gates do not sit on the diode nodes. Each gate line is held Vshift below its diode node by a res_high_po carrying a small sink current, and a MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current over the CS current and holds the outputs at the level of the diode nodes. The excess must stay positive at every code, or the loop opens.
+
+```
+            vdd ──────────┬──────────────────────────┬──────── vdd
+                    mirror│ (13 diode + 45 units),   │
+                          │ gates at dp - Vshift     │
+     inp ──┬──► CG M1p ──►dp ══ N·i ══► outn ◄── M2cp ◄── CS M2p ◄── Cc ◄── inp
+           │      │ gate vbcg           │  ▲           gate bias Rg, test switch to vbcs
+          sink    │                     │  └── M5n (CM sink) ◄── vcmfb
+           │      ▼                     │                               ▲
+     inn ──┴──► CG M1n ──►dn ══ N·i ══► outp ◄── M2cn ◄── CS M2n ◄── Cc ◄── inn
+                                        │                               │
+                          load RL across outp,outn         DDA: (outp+outn) vs (dp+dn)
+```
+
+Each half inverts, so the p input drives outn and the macro is non-inverting from (inp - inn) to (outp - outn).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | RF input |
+| outp, outn | out | RF output to the mixer |
+| vdd, vss | supply | supply and ground |
+| iref | in | reference current, sunk by the macro |
+| trim0..trim3 | in | trim code, binary, trim3 is the MSB, high is 1 |
+| test | in | high switches the CS gates to their bias, low in operation |
+
+The trim pins and the test pin are static CMOS levels.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Reference current into iref | 100 uA, sunk |
+| Source | 100 ohm differential, AC-coupled on the board |
+| Load | 200 ohm differential, 1 pF per side |
+
+We judge the macro at five corners of process, supply and temperature. The resistors and capacitors follow the process.
+
+| Corner | Process | vdd | Temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| ff_hot | ff | 1.71 V | 85 C | low |
+
+Every row is taken at the trim code that the production procedure picks for that corner or mismatch sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes.
+
+## Performance
+
+The rows come from `signoff run signoff/codina.toml` and from the four drawn cells' own configurations, which `bash .ci/run` runs on every landing through `make signoff`. The curves come from `signoff sim` runs of the ac, noise and trim benches, which `make datasheet` makes at the five corners.
+
+@RUN@
+
+The LNA rows are simulated on the extracted core. The drawn cells (load, cg_pair, cs_pair and mirror) are Magic's capacitance-only extraction with parallel fingers joined, and cmfb and bias are schematics with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic", although the decks of the run hold the four drawn cells as extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage.
+
+@ROWS@
+
+Typical is the figure at tt, and for a row judged only on mismatch samples it is the mean of the samples. Worst is the figure nearest the limit, as signoff picks it.
+
+### Unmet rows
+
+@OPEN@
+
+The noise figure row is open at the hot corners and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
+
+Outside the five corners, the crossings of the specification's ranges are run once by `make crossings` and recorded in doc/crossings.md. There the noise figure also misses at the hot crossings, and cg_pair's Rin is above its range at the fast process with high resistors at 85 C. Both stand in signoff/pending.
+
+### Curves
+
+![Gain against frequency at the five corners](datasheet_gain.png)
+
+Differential voltage gain from the input pins to the loaded outputs, extracted core, from `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The legend gives the code that the tester picks at each corner, and the dashed line is the specification's limit.
+
+![S11 against frequency at the five corners](datasheet_s11.png)
+
+Input reflection against 100 ohm differential, extracted core, from the same ac run.
+
+![Noise figure against frequency at the five corners](datasheet_nf.png)
+
+SSB noise figure from .noise with the source at 290 K, extracted core, from `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The bench sweeps 39 points from 100 to 862 MHz.
+
+## Production trim
+
+The tester trims each part at 27 C and 1.8 V. For each of the 16 codes it measures at 100 MHz:
+
+- the total gain Gt with test low,
+- the CG gain Gc with test high,
+- and, at mid code, the differential input resistance Rin.
+
+Both gains are referred to the differential pin voltage, v(outp,outn)/v(inp,inn), because the coupling capacitors load the pins differently in the two test states. In production the gains come from S21/(1 + S11) measured in the same state. The CS gain is Gt - Gc as complex numbers, and the tester picks the code whose |Gt - Gc|/|Gc| is nearest Re(Rin)/Rs with Rs = 100 ohm, taking the lower code on a tie.
+
+The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, an Rin outside 20 to 1000 ohm, and a target more than half a step outside the measured span of ratios.
+
+The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the extracted core. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
+
+@TRIM_CODES@
+
+The picked code is not the code of least CG noise. The CG sink's output resistance shunts the input node, which moves the ratio rule away from the cancelling point, and the test switch leaves part of the CS path live while test is high (the trim bench prints that share as cs_leak). The trim row holds nonetheless, because the noise figure changes slowly with the code.
+
+![Noise figure at 500 MHz against trim code at the five corners](datasheet_nf_code.png)
+
+Noise figure at 500 MHz against the code, extracted core, from `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. Solid lines are at each corner's own temperature and supply and dashed lines at 27 C and 1.8 V, where the trim row is judged. The rings mark the codes picked in `signoff run signoff/codina.toml`.
+
+## Verilog-A model
+
+model/codina.va is one side of the LNA at one trim code, continuous-time Verilog-A compiled by OpenVAF (`make model` writes build/model/codina.osdi). model/codina.spice joins two sides and RL into a subcircuit `codina_lna` with the pins of the macro, so a system deck can swap it for the transistors. The trim code is the parameter `code`, and the model is the LNA with test low. Per side,
+
+    i_out = -(N(code) * g1 * gd / (gd + gds + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v
+
+with v the pin voltage, N(code) from the mirror's four binary groups, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise.
+
+The model bench (`tclsh bench/model.tcl compare`, the bench of the model row) fits every parameter at the corner from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, each loaded as in the LNA, on the same netlists as the rows. It writes them as `.model` cards to codina_parameters.spice in its run folder (build/signoff/codina.sim.model/spec/model/CORNER/ after `signoff sim signoff/codina.toml model --corner CORNER`). A deck then needs
+
+    .control
+    pre_osdi build/model/codina.osdi
+    .endc
+    .param code=11
+    .include model/codina.spice
+    .include codina_parameters.spice
+
+The bench then runs the model and the transistor LNA in the board fixture at 500 MHz at all 16 codes. The table gives the fitted figures and the greatest gap at each corner in `signoff run signoff/codina.toml`.
+
+@MODEL@
+
+The gap is the model's at every corner and code, since both sides share one fixture. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
+
+## Layout
+
+The four drawn cells are written in Magic Tcl by layout/core.tcl from the kit's device generators, and `make layout` writes one GDS a cell. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, which is in the table above.
+
+| Cell | Matching |
+|---|---|
+| load | one straight res_high_po |
+| cg_pair | p and n halves in mirror image |
+| cs_pair | p and n halves in mirror image, M2 and its cascode in one diffusion, Cc with its bottom plate on the CS gate |
+| mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units |
+
+The pictures show the drawn layouts as `make layout` writes them, rendered by `make pictures`.
+
+![load layout](load.png)
+
+![cg_pair layout](cg_pair.png)
+
+![cs_pair layout](cs_pair.png)
+
+![mirror layout](mirror.png)
