@@ -67,15 +67,21 @@ proc run {name tag title body} {
     return [simulate [file join $work runs] ${name}_$tag [model_deck $name $title $body]]
 }
 
-# Gain at 500 MHz and its least over the band, every code.
-proc gain_against_code {name} {
+# The control lines for all 16 codes, with @ in each line standing for the code.
+proc every_code {lines} {
     set body {}
     for {set step 0} {$step < 16} {incr step} {
-        lappend body "alterparam code=$step" "reset" "ac lin 100 48meg 862meg" \
-            "let gain = db(v(outp,outn)/v(inp,inn))" "let least = vecmin(gain)" \
-            "meas ac gain_500_$step find gain at=500e6" "echo least_$step = \$&least"
+        lappend body "alterparam code=$step" "reset" {*}[lmap line $lines {string map [list @ $step] $line}]
     }
-    set log [run $name gain "Codina model gain against code" [join $body \n]]
+    return [join $body \n]
+}
+
+# Gain at 500 MHz and its least over the band, every code.
+proc gain_against_code {name} {
+    set log [run $name gain "Codina model gain against code" [every_code {
+        {ac lin 100 48meg 862meg} {let gain = db(v(outp,outn)/v(inp,inn))} {let least = vecmin(gain)}
+        {meas ac gain_500_@ find gain at=500e6} {echo least_@ = $&least}
+    }]]
     set rows {}
     for {set step 0} {$step < 16} {incr step} {
         lappend rows [list [value $log gain_500_$step] [value $log least_$step]]
@@ -86,13 +92,9 @@ proc gain_against_code {name} {
 # Noise figure at 100, 500 and 862 MHz and its greatest over 100 to 862 MHz, every code.
 proc nf_against_code {name} {
     global work
-    set body {}
-    for {set step 0} {$step < 16} {incr step} {
-        lappend body "alterparam code=$step" "reset" "noise v(outp,outn) vsig lin 39 100meg 862meg" \
-            "setplot previous" "wrdata nf_${name}_$step.txt inoise_spectrum" \
-            "noise v(outp,outn) vsig lin 1 500meg 500meg" "echo vn_500_$step = \$&inoise_spectrum"
-    }
-    set log [run $name nf "Codina model noise against code" [join $body \n]]
+    set log [run $name nf "Codina model noise against code" [every_code [list \
+        {noise v(outp,outn) vsig lin 39 100meg 862meg} {setplot previous} "wrdata nf_${name}_@.txt inoise_spectrum" \
+        {noise v(outp,outn) vsig lin 1 500meg 500meg} {echo vn_500_@ = $&inoise_spectrum}]]]
     set rows {}
     for {set step 0} {$step < 16} {incr step} {
         lassign [measure::read_columns [file join $work runs nf_${name}_$step.txt]] frequencies densities
