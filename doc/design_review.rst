@@ -155,7 +155,8 @@ the first release. Rows 13 to 18 keep its findings.
      - serious
      - The sink degeneration was sized with the shift's headroom, and three
        more levers were tried (doc/failures.md). The ``nf`` row stays open
-       at ff_hot and ss_hot.
+       at ff_hot (5.37 dB) and ss_hot (5.17 dB), and at tt by 0.01 dB, each
+       at 862 MHz, in the last CI run (``bash .ci/run``).
      - ``nf`` row at ff_hot (CI), listed in ``signoff/pending``
    * - 18
      - The shift corner, the S11 of the first release and the gap between

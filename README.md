@@ -40,8 +40,8 @@ The table comes from `bash .ci/run` on a clean clone, which runs `signoff run si
 |---|---|---|---|---|---|
 | gain, 48 to 862 MHz | at least 12 dB | 13.39 dB | ff_hot | extracted core | met |
 | s11, 48 to 862 MHz | at most -8 dB | -8.56 dB | ss_cold | extracted core | met |
-| nf, 100 to 862 MHz | at most 4.5 dB | 5.34 dB | ff_hot | extracted core | missed (ss_hot 5.14 dB, tt 4.49 dB) |
-| nf_stretch | at most 3.5 dB | 4.49 dB | tt | extracted core | missed, stretch |
+| nf, 100 to 862 MHz | at most 4.5 dB | 5.37 dB | ff_hot | extracted core | missed (ss_hot 5.17 dB, tt 4.51 dB, all at 862 MHz) |
+| nf_stretch | at most 3.5 dB | 4.51 dB | tt | extracted core | missed, stretch |
 | trim, NF excess at 500 MHz | at most 0.2 dB | 0.112 dB | ss_cold | extracted core | met |
 | trim_mismatch | at most 0.2 dB | 0.079 dB | tt sample 12 | extracted core | met |
 | iip2 | at least +25 dBm | +41.1 dBm | tt sample 3 | extracted core | met |
@@ -51,11 +51,11 @@ The table comes from `bash .ci/run` on a clean clone, which runs `signoff run si
 | cm_stability, phase margin | at least 45 deg | 55.3 deg | ss_cold | extracted core | met |
 | function_tt, gain after power-up | at least 12 dB | 17.85 dB | tt | extracted core | met |
 | function, gain after power-up | at least 12 dB | 16.05 dB | ff_hot | extracted core | met |
-| model | at most 0.5 dB | | | | not built |
+| model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.141 dB | ss_hot | model against the extracted core | met (0.113 to 0.141 dB over the corners) |
 
-"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 612 s on 8 cores.
+"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 590 s on 8 cores.
 
-The open rows and the parts not yet built are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts. The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
+The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts, and by 0.01 dB at tt, where it peaks at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (34.6 deg at ss_cold) and the trim bit order fault by the model row (0.53 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
 
 ## Layout
 
@@ -125,4 +125,4 @@ Every bench except power, cmloop and model first runs the production tester at 2
 |---|---|---|
 | `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (34.6 deg at ss_cold) |
 | `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |
-| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 swapped where the top level wires the mirror | signoff/codina.toml | model (0.65 dB at tt, `signoff sim signoff/codina.toml model --corner tt` on a patched copy) |
+| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 swapped where the top level wires the mirror | signoff/codina.toml | model (0.68 dB at ss_hot) |

@@ -72,7 +72,7 @@ Typical is the figure at tt, and for a row judged only on mismatch samples it is
 
 @OPEN@
 
-The noise figure row is open at the hot corners and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
+The noise figure row is open at the hot corners, and at tt by 0.01 dB at 862 MHz, and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
 
 Outside the five corners, the crossings of the specification's ranges are run once by `make crossings` and recorded in doc/crossings.md. There the noise figure also misses at the hot crossings, and cg_pair's Rin is above its range at the fast process with high resistors at 85 C. Both stand in signoff/pending.
 
@@ -133,7 +133,7 @@ The bench then runs the model and the transistor LNA in the board fixture at 500
 
 @MODEL@
 
-The gap is the model's at every corner and code, since both sides share one fixture. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
+The model and the transistors sit in the same board fixture, so the gap is the model's own. N at code 8 is the mirror's current ratio at RF into an output held at a fixed level, below the DC ratio of the mirror's own row (2.95 at tt in the table above), because the output units' conductance draws current of its own when the output follows the diode node. g1 is the CG drain current over the pin voltage with the diode loading the drain. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
 
 ## Layout
 
