@@ -21,7 +21,7 @@ Every figure comes from the extracted core (load, cg_pair, cs_pair and mirror ex
 |---|---|---|---|---|---|
 | `signoff sim signoff/extra/crossings.toml ac --corner ff_high_passives` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 | 13.3 | dB | met on the schematic |
 | `signoff sim signoff/extra/crossings.toml ac --corner ff_high_passives` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 | -8.6686 | dB | met on the schematic |
-| `signoff sim signoff/extra/crossings.toml noise --corner ff_high_passives` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.0551 | dB | missed on the schematic |
+| `signoff sim signoff/extra/crossings.toml noise --corner ff_high_passives` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.0828 | dB | missed on the schematic |
 | `signoff sim signoff/extra/crossings.toml cmloop --corner ff_high_passives` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 | 90.24 | deg | met on the schematic |
 | `signoff sim signoff/extra/crossings_load.toml load --corner ff_high_passives` | Differential resistance of the load | at least 1700, at most 2700 | 2639.4 | ohm | met |
 | `signoff sim signoff/extra/crossings_cg_pair.toml cg_pair --corner ff_high_passives` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | at least 80, at most 120 | 122.21 | ohm | missed |
@@ -47,7 +47,7 @@ Every figure comes from the extracted core (load, cg_pair, cs_pair and mirror ex
 |---|---|---|---|---|---|
 | `signoff sim signoff/extra/crossings.toml ac --corner ss_hot_high_supply` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 | 14.296 | dB | met on the schematic |
 | `signoff sim signoff/extra/crossings.toml ac --corner ss_hot_high_supply` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 | -9.459 | dB | met on the schematic |
-| `signoff sim signoff/extra/crossings.toml noise --corner ss_hot_high_supply` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.0886 | dB | missed on the schematic |
+| `signoff sim signoff/extra/crossings.toml noise --corner ss_hot_high_supply` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.1183 | dB | missed on the schematic |
 | `signoff sim signoff/extra/crossings.toml cmloop --corner ss_hot_high_supply` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 | 63.66 | deg | met on the schematic |
 | `signoff sim signoff/extra/crossings_load.toml load --corner ss_hot_high_supply` | Differential resistance of the load | at least 1700, at most 2700 | 2598.9 | ohm | met |
 | `signoff sim signoff/extra/crossings_cg_pair.toml cg_pair --corner ss_hot_high_supply` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | at least 80, at most 120 | 111.14 | ohm | met |
@@ -73,7 +73,7 @@ Every figure comes from the extracted core (load, cg_pair, cs_pair and mirror ex
 |---|---|---|---|---|---|
 | `signoff sim signoff/extra/crossings.toml ac --corner tt_hot` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 | 13.973 | dB | met on the schematic |
 | `signoff sim signoff/extra/crossings.toml ac --corner tt_hot` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 | -9.2352 | dB | met on the schematic |
-| `signoff sim signoff/extra/crossings.toml noise --corner tt_hot` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.118 | dB | missed on the schematic |
+| `signoff sim signoff/extra/crossings.toml noise --corner tt_hot` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 | 5.1451 | dB | missed on the schematic |
 | `signoff sim signoff/extra/crossings.toml cmloop --corner tt_hot` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 | 75.99 | deg | met on the schematic |
 | `signoff sim signoff/extra/crossings_load.toml load --corner tt_hot` | Differential resistance of the load | at least 1700, at most 2700 | 2303.1 | ohm | met |
 | `signoff sim signoff/extra/crossings_cg_pair.toml cg_pair --corner tt_hot` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | at least 80, at most 120 | 113.64 | ohm | met |
