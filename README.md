@@ -34,7 +34,7 @@ A behavioural model in Verilog-A (model/codina.va, one side at one trim code, an
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone, which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The four drawn cells (load, cg_pair, cs_pair and mirror) are simulated on their extracted netlists, and cmfb and bias on their schematics with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V.
+The table comes from `bash .ci/run` on a clean clone, which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The four drawn cells (load, cg_pair, cs_pair and mirror) are simulated on their extracted netlists, and cmfb and bias on their schematics with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
