@@ -6,12 +6,7 @@ source [file join $root tcl spice.tcl]
 namespace import spice::*
 
 # The behavioural model's parameters from block simulations at the corner, then the model and
-# the transistor LNA at 500 MHz at every code. With "fit" as argument the bench stops after
-# writing the parameters, for the records that use them.
-set mode [lindex $argv 0]
-if {$mode ni {compare fit}} {
-    error "model.tcl: the argument is compare or fit, not \"$mode\""
-}
+# the transistor LNA at 500 MHz at every code.
 set dir [environment SIGNOFF_DIR]
 set header [slurp [environment SIGNOFF_HEADER]]
 set netlist [environment SIGNOFF_NETLIST]
@@ -65,7 +60,7 @@ set out [simulate $dir model_out [block "load and CM sinks" [with_param [slurp [
 
 # FIT, ONE SIDE AT A TIME
 # the p side runs from inp through dp to outn, the n side from inn through dn to outp
-set sides {p {inp dp outn voutn} n {inn dn outp voutp}}
+set sides {p {inp dp outn} n {inn dn outp}}
 set fits [dict create]
 foreach {side nodes} $sides {
     lassign $nodes pin diode output
@@ -186,8 +181,9 @@ proc mean {name} {
     global fits
     return [expr {([dict get $fits p $name] + [dict get $fits n $name]) / 2}]
 }
+set drain_loaded [expr {([value $cg g1_p] + [value $cg g1_n]) / 2}]
 set drain_split [expr {([mean gd] + [mean gds]) / [mean gd]}]
-set pin_split [expr {([mean g1] * [mean gd] / ([mean gd] + [mean gds]) + [mean gx]) / ([mean g1] * [mean gd] / ([mean gd] + [mean gds]))}]
+set pin_split [expr {($drain_loaded + [mean gx]) / $drain_loaded}]
 foreach {name split} [list cg $drain_split diode $drain_split sink $pin_split] {
     foreach part {w f} {
         dict set noise ${name}_$part [expr {[dict get $noise ${name}_$part] * $split ** 2}]
@@ -217,9 +213,6 @@ puts "model_pole_ghz = [format %.3f [expr {[value $cg pole_p] / 1e9}]]"
 puts "model_rl_ohm = [format %.1f $rl]"
 puts "temperature_c = $temp"
 puts "supply_v = $vdd"
-if {$mode eq "fit"} {
-    return
-}
 
 # MODEL AND TRANSISTORS AT 500 MHZ
 set loop [list ".control" "pre_osdi $osdi" "foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" \

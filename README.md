@@ -83,7 +83,7 @@ On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, Open
 | Main job: draw and extract the core, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
 | Tests: unit tests, then the whole sign-off | `bash .ci/run` |
 
-`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 10 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
+`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 17 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
 
 ## Sign-off
 
@@ -120,6 +120,8 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
 
 ## Planted faults
+
+Each fault is applied to a copy by `signoff run` in the CI run named under Results, and the figure beside it is that run's, on the extracted core.
 
 | Fault | Configuration | Caught by |
 |---|---|---|

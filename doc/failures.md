@@ -153,15 +153,21 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Mirror ratio measured with the outputs on the diode node
 
-- Failed: the first model bench held the mirror's outputs at their diode nodes at RF as well as at DC, as the mirror's own bench does, and its N of 2.30 at code 0 put the model 0.58 dB under the transistor LNA at 500 MHz at every code (model bench at tt, by hand on the tt netlist).
+- Failed: the first model bench held the mirror's outputs at their diode nodes at RF as well as at DC, as the mirror's own bench does, and its N of 2.30 at code 0 put the model 0.58 dB under the transistor LNA at 500 MHz at every code (`tclsh bench/model.tcl` run by hand on the header and extracted-core netlist of `signoff sim signoff/codina.toml ac --corner tt`).
 - Cause: the mirror's output resistance is low, about 550 ohm a side at code 0, so an output that follows the diode node draws a current of its own. In the LNA the output swings against the diode node, not with it.
 - Fix: the bench finds the diode-node level with the outputs following, then holds them there as fixed sources. N is 2.03 at code 0, and the output admittance of the units goes into the model's output node.
 
 ## CS output conductance with the pins left floating
 
-- Failed: the CS pair's output conductance came out 0.95 mS a side with both outputs driven in phase, against 0.33 mS in opposite phase, and the model's output node was 0.4 mS a side too lossy.
+- Failed: the CS pair's output conductance came out 0.95 mS a side with both outputs driven in phase, against 0.33 mS in opposite phase, and the model's output node was 0.4 mS a side too lossy (`tclsh bench/model.tcl` run by hand on the header and extracted-core netlist of `signoff sim signoff/codina.toml ac --corner tt`).
 - Cause: driven in phase, the outputs reach the CS gates through the cascode's capacitances, and the pins, held only by the 1 Gohm common-mode path of the source, follow. In the LNA the CG devices hold the pins in either mode.
-- Fix: the block benches drive the outputs in opposite phase, as the LNA does. The model then meets the transistors within 0.06 dB at 50 MHz at tt.
+- Fix: the block benches drive the outputs in opposite phase, as the LNA does. The model then met the transistor LNA within 0.06 dB at 50 MHz at tt and code 0, and within 0.18 dB at 500 MHz (same run).
+
+## CS path without its phase
+
+- Failed: with a real kgm2 the model was 0.18 dB under the transistor LNA at 500 MHz at tt and code 0, and its phase at 850 MHz lagged 5 deg less (`tclsh bench/model.tcl` run by hand on the header and extracted-core netlist of `signoff sim signoff/codina.toml ac --corner tt`).
+- Cause: the CS path lags 4.9 deg at 500 MHz through its cascode node. That lag brings it nearer in phase to the CG path, which lags behind the diode-node pole, so the two add to more than the model gave.
+- Fix: the model's CS path has a pole fcs, taken from the CS pair's own phase at 500 MHz in its block deck (5.9 GHz at tt). The model row is 0.14 dB at tt (`signoff sim signoff/codina.toml model --corner tt`).
 
 ## Model operating point on the wrong root
 
@@ -171,7 +177,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Mirror noise against code
 
-- Failed: a split of the mirror's output noise into a diode part in N^2 and a units part in N gave the diode part a negative density (model bench at tt).
+- Failed: a split of the mirror's output noise into a diode part in N^2 and a units part in N gave the diode part a negative density (`tclsh bench/model.tcl` run by hand on the header and extracted-core netlist of `signoff sim signoff/codina.toml ac --corner tt`).
 - Cause: the 30 fixed output units make the same noise at every code, and only the 15 trimmed units grow with N, so the noise rose more slowly than N.
 - Fix: the bench measures the mirror's noise at codes 0, 8 and 15 and splits it three ways, N^2 for the diode side, a constant for the fixed units and N - n_fixed for the trimmed units.
 
@@ -180,3 +186,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: the noise bench swept 40 points a decade from 100 to 862 MHz, and ngspice's .noise ends such a sweep on its last point below the stop frequency, 841 MHz. The nf row and its 862 MHz figure were taken at 841 MHz (found by the datasheet's curve check on `signoff sim signoff/codina.toml noise --corner tt`). The AC sweeps of the ac bench do end on 862 MHz.
 - Cause: unlike .ac, ngspice's .noise adds no point at the stop frequency of a decade sweep.
 - Fix: the noise bench sweeps 39 linear points from 100 to 862 MHz. Noise figures quoted above this note "at 862 MHz" from the noise bench were taken at 841 MHz. The breakdown bench already ran single points at 862 MHz.
+
+## Model noise figure under the transistors
+
+- Failed: the model's noise figure at tt and code 8 was 4.19 dB at 100 MHz against 4.48 dB on the transistor LNA (the check of `make records`, both on the extracted core of the tt fit). The mirror's diode side gave 1.54 times more noise power at the LNA's output than the model gave it.
+- Cause: the block deck shorts the pins to measure the diode side's and the CG devices' noise, and the CG device's output conductance, 1.68 mS at tt, then shunts the diode node (6.2 mS), so the bench saw that noise reduced by gd/(gd + gds). In the LNA the CG source sits at the source resistance and takes far less of it.
+- Fix: the model's CG branch carries gds, and the bench refers the CG, diode-side and sink noise back through the splits that the model makes itself. The check gives 4.45 dB against 4.48 dB at 100 MHz, 4.33 against 4.25 dB at 500 MHz, and 4.76 against 4.57 dB at 862 MHz, where the model's gain is 0.18 dB low (doc/records.md).
