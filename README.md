@@ -53,7 +53,7 @@ The table comes from `bash .ci/run` on a clean clone, which runs `signoff run si
 | function, gain after power-up | at least 12 dB | 16.05 dB | ff_hot | extracted core | met |
 | model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.141 dB | ss_hot | model against the extracted core | met (0.113 to 0.141 dB over the corners) |
 
-"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 563 s on 8 cores.
+"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 615 s on 8 cores.
 
 The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts, and by 0.01 dB at tt, where it peaks at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (34.6 deg at ss_cold) and the trim bit order fault by the model row (0.53 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
 

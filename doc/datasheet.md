@@ -158,7 +158,7 @@ model/codina.va is one side of the LNA at one trim code, continuous-time Verilog
 
 with v the pin voltage, N(code) from the mirror's four binary groups, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise.
 
-The model bench (`tclsh bench/model.tcl compare`, the bench of the model row) fits every parameter at the corner from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, each loaded as in the LNA, on the same netlists as the rows. It writes them as `.model` cards to codina_parameters.spice in its run folder (build/signoff/codina.sim.model/spec/model/CORNER/ after `signoff sim signoff/codina.toml model --corner CORNER`). A deck then needs
+The model bench (`tclsh bench/model.tcl`, the bench of the model row) fits every parameter at the corner from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, each loaded as in the LNA, on the same netlists as the rows. It writes them as `.model` cards to codina_parameters.spice in its run folder (build/signoff/codina.sim.model/spec/model/CORNER/ after `signoff sim signoff/codina.toml model --corner CORNER`). A deck then needs
 
     .control
     pre_osdi build/model/codina.osdi
