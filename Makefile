@@ -28,16 +28,21 @@ layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/*.gds
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; exit 1; }; done
+	@for cell in $(DRAWN) codina_lna; do test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; exit 1; }; done
+	@test -s build/layout/codina_lna.lef || { echo "no build/layout/codina_lna.lef"; exit 1; }
 
-# Magic's netlists of the drawn cells with parallel fingers and units joined, which the LNA's
-# benches simulate; the cells' own configurations keep Magic's netlists
+# Magic's netlists of the drawn cells with parallel fingers and units joined, and the macro's top
+# level with its routes, which the LNA's benches simulate; the cells' own configurations keep
+# Magic's netlists
 extract: layout
 	@mkdir -p build/merged
 	@for cell in $(DRAWN); do \
 		signoff extract signoff/$$cell.toml $$cell > build/merged/$$cell.log 2>&1 || { cat build/merged/$$cell.log; exit 1; }; \
 		tclsh tcl/netlist.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	tclsh tcl/netlist.tcl build/layout/hierarchy/codina_lna.spice build/merged/codina_lna.spice codina_lna \
+		build/layout/hierarchy/codina_lna_bare.spice spice/codina_lna.spice $(foreach cell,$(DRAWN),spice/$(cell).spice)
+	@grep '^\* left out' build/merged/codina_lna.spice
 
 # VERILOG-A MODEL
 model: build/model/codina.osdi

@@ -82,10 +82,14 @@ proc cmloop::deck {code header netlist top fixture} {
     lappend lines "alter vsig acmag = 0" "op"
 
     # The M5 currents come from the devices, since the degeneration resistor's value moves
-    # with the resistor corner.
-    foreach side {p n} {
-        lappend lines "let sink_${side}_current = @m.xlna.xcm.xm5${side}.msky130_fd_pr__nfet_01v8\[id\]"
-        lappend lines "print sink_${side}_current"
+    # with the resistor corner. An extracted cmfb holds them under names of its own, so they
+    # are found by their nets.
+    foreach {side output} {p outp n outn} {
+        set sum 0
+        foreach name [spice::devices [spice::slurp $netlist] cmfb $output vcmgate s5$side] {
+            append sum " + @m.xlna.xcm.$name.msky130_fd_pr__nfet_01v8\[id\]"
+        }
+        lappend lines "let sink_${side}_current = $sum" "print sink_${side}_current"
     }
 
     lappend lines "set wr_singlescale"
@@ -243,7 +247,7 @@ proc cmloop::main {root} {
     set netlist [spice::environment SIGNOFF_NETLIST]
     set ports [subckt_ports [spice::slurp $netlist] cmfb]
     set top [file join $dir codina_lna_open.spice]
-    spice::spit $top [open_loop [spice::slurp [file join $root spice codina_lna.spice]] $ports]
+    spice::spit $top [open_loop [spice::slurp [spice::top_level $root]] $ports]
     set fixture [file join $root bench fixture.sp]
 
     set margins {}

@@ -36,17 +36,24 @@ proc density {path pattern} {
     return [expr {[model::group_density [breakdown::contributions [slurp $path]] $pattern] / 2.0}]
 }
 
-# TOP-LEVEL WIRE LOADS
-# the model's nodes carry the estimates of spice/codina_lna.spice
+# ROUTE CAPACITANCE
+# each model node carries the capacitance of its routes in the extracted top level, every
+# capacitor counted as if its other end were ground
 set wire [dict create]
-foreach line [split [slurp [file join $root spice codina_lna.spice]] \n] {
-    if {[regexp {^cw\S+\s+(\S+)\s+vss\s+(\S+)f$} $line -> node femto]} {
-        dict set wire $node [expr {[measure::Number $femto "wire load on $node"] * 1e-15}]
+foreach line [split [slurp [top_level $root]] \n] {
+    if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b farads]} {
+        set value [measure::Number $farads "route capacitor between $a and $b"]
+        foreach node [list $a $b] {
+            if {![dict exists $wire $node]} {
+                dict set wire $node 0.0
+            }
+            dict set wire $node [expr {[dict get $wire $node] + $value}]
+        }
     }
 }
 foreach node {inp inn dp dn outp outn} {
     if {![dict exists $wire $node]} {
-        error "model.tcl: spice/codina_lna.spice has no wire load on $node"
+        error "model.tcl: the extracted top level has no route capacitance on $node"
     }
 }
 
@@ -222,7 +229,7 @@ set model_deck [join [list "* Codina model at 500 MHz, every code" ".temp $temp"
     ".include \"[file join $root model codina.spice]\"" ".include \"$parameters\"" \
     ".include \"[file join $root bench fixture.sp]\"" {*}$loop ".end"] \n]
 set transistor_deck [join [list "* Codina LNA at 500 MHz, every code" $header ".include \"$netlist\"" ".param code=0 test=0" \
-    ".include \"[file join $root spice codina_lna.spice]\"" ".include \"[file join $root bench fixture.sp]\"" \
+    ".include \"[top_level $root]\"" ".include \"[file join $root bench fixture.sp]\"" \
     {*}[lreplace $loop 1 1] ".end"] \n]
 set model_log [simulate $dir model_va $model_deck]
 set transistor_log [simulate $dir model_lna $transistor_deck]

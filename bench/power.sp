@@ -1,7 +1,7 @@
 * Codina supply power at trim code 15, settled after power-up from 0 V
 
 .include fixture.sp
-.include ../spice/codina_lna.spice
+.include ../build/merged/codina_lna.spice
 
 .param code=15 test=0
 

@@ -8,7 +8,7 @@ namespace import spice::*
 proc deck {title header body} {
     global root
     set lines [list "* $title" $header ".include \"$::env(SIGNOFF_NETLIST)\""]
-    lappend lines ".include \"[file join $root spice codina_lna.spice]\""
+    lappend lines ".include \"[top_level $root]\""
     lappend lines ".include \"[file join $root bench fixture.sp]\""
     return "[join $lines \n]\n$body\n.end\n"
 }

@@ -170,7 +170,7 @@ foreach frequency {100 500 862} {
 set header [slurp [file join $work fits tt.header.spice]]
 set check_deck [join [list "* Codina LNA gain and noise at code $code" $header \
     ".include \"[file join $work fits tt.cells.spice]\"" ".param code=$code test=0" \
-    ".include \"[file join $root spice codina_lna.spice]\"" ".include \"[file join $root bench fixture.sp]\"" \
+    ".include \"[spice::top_level $root]\"" ".include \"[file join $root bench fixture.sp]\"" \
     ".control" {*}$check_lines ".endc" ".end"] \n]
 set check [simulate [file join $work runs] transistor_check $check_deck]
 set model_check [run tt check "Codina model gain and noise at code $code" [join [list "alterparam code=$code" "reset" {*}$check_lines] \n]]

@@ -44,9 +44,11 @@ proc strap {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A port label; its box is kept by cell for the macro's routes
 proc pin {name layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     label $name c $layer
+    dict set ::pins [cellname list self] $name [list $layer $x1 $y1 $x2 $y2]
 }
 
 proc write_cell {cell} {
@@ -1005,9 +1007,293 @@ proc draw_mirror {} {
     write_cell mirror
 }
 
+# MACRO
+# The blocks sit in signal order from west to east about the axis y = 0, the p half to the
+# south. Routes are straps at the coordinates below, and an RF net crosses another only over
+# a vss patch on the metal between them.
+
+# A child's point (x, y) in its parent under Magic's orientation names
+proc macro_point {orientation x y} {
+    switch -- $orientation {
+        0 {return [list $x $y]}
+        270 {return [list [expr {-$y}] $x]}
+        90v {return [list $y $x]}
+        default {error "no transform for orientation $orientation"}
+    }
+}
+
+# A use of a cell with its origin at (x, y); returns its bounding box
+proc macro_use {cell orientation x y id} {
+    box 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $id
+    dict set ::uses $id [list $cell $orientation $x $y]
+    return [lmap value [box values] {expr {$value / 200.0}}]
+}
+
+# A port of a placed block as {layer x1 y1 x2 y2} in the macro
+proc macro_pin {id net} {
+    lassign [dict get $::uses $id] cell orientation x y
+    lassign [dict get $::pins $cell $net] layer x1 y1 x2 y2
+    lassign [macro_point $orientation $x1 $y1] ax ay
+    lassign [macro_point $orientation $x2 $y2] bx by
+    return [list $layer [expr {min($ax, $bx) + $x}] [expr {min($ay, $by) + $y}] \
+        [expr {max($ax, $bx) + $x}] [expr {max($ay, $by) + $y}]]
+}
+
+# Centre of a placed block's port
+proc macro_centre {id net} {
+    lassign [macro_pin $id $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# Vias from metal lower to metal upper centred at (x, y), each cut region at least size wide
+proc macro_stack {lower upper x y {size 0}} {
+    set metals {- metal1 metal2 metal3 metal4 metal5}
+    set least {- 0.26 0.28 0.32 1.18}
+    for {set level $lower} {$level < $upper} {incr level} {
+        set cut [expr {max($size, [lindex $least $level]) / 2}]
+        foreach metal [list [lindex $metals $level] [lindex $metals $level+1]] {
+            set pad [expr {$cut + ($metal eq "metal5" ? 0.22 : 0.1)}]
+            strap $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        strap via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# A path of straps through points given as x y x y ..., every leg width wide
+proc route {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        strap $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# A net's name on a strap of the top cell
+proc name_net {net layer x y} {
+    area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+}
+
+# A port of the macro on its edge
+proc edge_port {net layer x1 y1 x2 y2 index} {
+    strap $layer $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+# bias channel tracks, south of the CS pair and the mirror
+set bias_channel {vss -140.0 vbcs -142.0 vbcas -144.0 vbsink -146.0 vbcg -148.0 vbshift -150.0 vbtail -152.0
+    test -154.0 trim0 -156.0 trim1 -158.0 trim2 -160.0 trim3 -162.0}
+set ring_north 146.0
+set ring_south -230.0
+set ring_east 560.0
+
+proc draw_codina_lna {} {
+    load codina_lna -silent
+
+    # FLOORPLAN
+    # west to east: Cc and the CS pair, channel A, the CG pair, channel B, the mirror, the load
+    # and the CM loop; bias to the south under a channel of its own lines
+    set west 0.0
+    set cs_x 258.7
+    set cg_x 280.25
+    set mirror_x 353.7
+    set load_x 478.0
+    set placement [list \
+        cs_pair 270 $cs_x 0 cs \
+        cg_pair 90v $cg_x 0 cg \
+        mirror 90v $mirror_x 0 mir \
+        load 0 $load_x 0 load]
+    foreach {cell orientation x y id} $placement {
+        dict set ::boxes $id [macro_use $cell $orientation $x $y $id]
+    }
+
+    # the same uses with no route, which the extraction needs beside the macro
+    load codina_lna_bare -silent
+    foreach {cell orientation x y id} $placement {
+        box 0 0 0 0
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+        identify $id
+    }
+    load codina_lna -silent
+
+    # channel A and B tracks
+    set vss_a 260.0          ;# vss spine, metal4
+    set ground_a 263.0       ;# the CG pair's vss up to metal4
+    set vbcas_a 264.5        ;# metal2
+    set test_a 265.6         ;# test, metal2
+    set vbcs_a 266.7         ;# metal3
+    set vbsink_a 270.0       ;# metal3
+    set input_a 275.0        ;# inp and inn legs, metal4
+    set diode_b 325.0        ;# dp and dn legs, metal3
+    set vbcg_b 330.0         ;# metal3
+    set output_b 338.0       ;# outp and outn legs, metal5
+    set output_y 4.5         ;# output bus over the mirror, metal5
+    set input_y 40.0         ;# inp and inn over the CS pair, metal5
+    set tap_y 60.0           ;# CS outputs across channel A, metal5
+
+    # INPUTS
+    # pin on metal3 under the ring, Cc's top plate on metal4, then over the CS pair on metal5
+    # and into the CG sources through channel A
+    foreach {net side} {inp -1 inn 1} {
+        lassign [macro_pin cs $net] layer x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2}]
+        edge_port $net metal3 $west [expr {$y - 1.0}] 9.0 [expr {$y + 1.0}] [expr {$side < 0 ? 1 : 2}]
+        macro_stack 3 4 8.5 $y 0.6
+        strap metal4 8.0 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
+        macro_stack 4 5 10.0 $y
+        route metal5 2.0 [list 10.0 $y 10.0 [expr {$side * $input_y}] $input_a [expr {$side * $input_y}]]
+        macro_stack 4 5 $input_a [expr {$side * $input_y}]
+        lassign [macro_centre cg $net] pad_x pad_y
+        route metal4 1.0 [list $input_a [expr {$side * $input_y}] $input_a $pad_y $pad_x $pad_y]
+        macro_stack 2 4 $pad_x $pad_y
+    }
+
+    # CS OUTPUTS
+    # from the outer end of each cascode's drain track round the CG pair to the output bus
+    foreach {net side} {outn -1 outp 1} {
+        lassign [macro_centre cs $net] x y
+        macro_stack 2 5 $x $y 1.2
+        route metal5 2.0 [list $x $y $x [expr {$side * $tap_y}] $output_b [expr {$side * $tap_y}] \
+            $output_b [expr {$side * $output_y}]]
+        lassign [macro_centre mir $net] mirror_out_x
+        route metal5 3.0 [list $output_b [expr {$side * $output_y}] [expr {$load_x + 4.0}] [expr {$side * $output_y}]]
+        macro_stack 4 5 $mirror_out_x [expr {$side * $output_y}] 1.2
+        lassign [macro_centre load $net] x y
+        macro_stack 1 5 $x $y
+        name_net $net metal5 $output_b [expr {$side * $output_y}]
+    }
+
+    # DIODE NODES
+    # from the CG drains down channel B to the mirror's diode strap; where the leg crosses the
+    # CS output a vss patch on metal4 parts them
+    foreach {net side} {dp -1 dn 1} {
+        lassign [macro_centre cg $net] pad_x pad_y
+        macro_stack 2 3 $pad_x $pad_y
+        lassign [macro_centre mir $net] strap_x strap_y
+        route metal3 1.0 [list $pad_x $pad_y $diode_b $pad_y $diode_b $strap_y]
+        macro_stack 3 5 $diode_b $strap_y
+        route metal5 2.0 [list $diode_b $strap_y $strap_x $strap_y]
+        macro_stack 4 5 $strap_x $strap_y
+        name_net $net metal3 $diode_b [expr {$side * 20.0}]
+        strap metal4 [expr {$diode_b - 2.0}] [expr {$side * $tap_y - 2.0}] [expr {$diode_b + 2.0}] [expr {$side * $tap_y + 2.0}]
+    }
+
+    # CS AND CG BIAS, TEST, VSS
+    # each line leaves its pin on its own layer and turns south in channel A (vbcg in channel
+    # B) to the bias channel
+    set channel_y $::bias_channel
+    # vbcas is a metal2 bar along the CS pair's east edge, tapped clear of the crowded axis
+    lassign [macro_pin cs vbcas] - x1 y1 x2 y2
+    route metal2 0.6 [list $x1 -10.0 $vbcas_a -10.0 $vbcas_a [dict get $channel_y vbcas]]
+    name_net vbcas metal2 $vbcas_a -20.0
+    lassign [macro_pin cs vbcs] - x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    route metal3 [expr {$y2 - $y1}] [list $x1 $y $vbcs_a $y]
+    route metal3 0.6 [list $vbcs_a $y $vbcs_a [dict get $channel_y vbcs]]
+    name_net vbcs metal3 $vbcs_a -20.0
+    lassign [macro_pin cs test] - x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    route metal1 [expr {$y2 - $y1}] [list $x1 $y $test_a $y]
+    macro_stack 1 2 $test_a $y
+    route metal2 0.6 [list $test_a $y $test_a [dict get $channel_y test]]
+
+    lassign [macro_pin cs vss] - x1 y1 x2 y2
+    strap metal3 $x1 $y1 [expr {$vss_a + 0.5}] $y2
+    macro_stack 3 4 $vss_a [expr {($y1 + $y2) / 2}] 0.6
+    lassign [macro_pin cg vss] - x1 y1 x2 y2
+    strap metal1 [expr {$ground_a - 0.25}] $y1 $x2 $y2
+    macro_stack 1 4 $ground_a [expr {($y1 + $y2) / 2}]
+    strap metal4 [expr {$vss_a - 0.5}] -0.5 [expr {$ground_a + 0.3}] 0.5
+    route metal4 1.0 [list $vss_a 0 $vss_a [dict get $channel_y vss]]
+
+    foreach {net track} [list vbsink $vbsink_a vbcg $vbcg_b] {
+        lassign [macro_centre cg $net] x y
+        macro_stack 1 3 $x $y
+        route metal3 0.5 [list $x $y $track $y $track [dict get $channel_y $net]]
+        name_net $net metal3 $track -10.0
+    }
+
+    # CS output shields
+    # the patches over the diode legs tie to the vss spine on metal4 under the CS outputs
+    route metal4 1.0 [list $vss_a [expr {-$tap_y}] $diode_b [expr {-$tap_y}]]
+    route metal4 1.0 [list $vss_a $tap_y $diode_b $tap_y]
+    route metal4 1.0 [list $vss_a 0 $vss_a $tap_y]
+
+    # MIRROR EDGE
+    # trim lines, vbshift and vss leave the mirror's west edge and turn south in channel B
+    foreach bit {3 2 1 0} track {340.5 341.5 342.5 343.5} {
+        lassign [macro_pin mir trim$bit] - x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2}]
+        route metal2 0.3 [list $x2 $y $track $y $track [dict get $channel_y trim$bit]]
+    }
+    lassign [macro_pin mir vbshift] - x1 y1 x2 y2
+    route metal3 0.6 [list $x2 0 344.6 0 344.6 [dict get $channel_y vbshift]]
+    name_net vbshift metal3 344.6 -10.0
+
+    # MIRROR SUPPLY
+    # the vdd straps of the array end at its east edge, where two metal5 straps take them to
+    # the ring past the output bus
+    lassign [macro_pin mir vdd] - x1 y1 x2 y2
+    set supply_x [expr {($x1 + $x2) / 2}]
+    foreach y {14.4 28.8 43.2 57.6 -14.4 -28.8 -43.2 -57.6} {
+        strap metal4 [expr {$supply_x - 0.8}] [expr {$y - 0.6}] [expr {$supply_x + 0.8}] [expr {$y + 0.6}]
+        macro_stack 4 5 $supply_x $y
+    }
+    route metal5 2.0 [list $supply_x 14.4 $supply_x [expr {$::ring_north - 4.0}]]
+    route metal5 2.0 [list $supply_x -14.4 $supply_x [expr {$::ring_south + 4.0}]]
+
+    # RING
+    # vss on metal4 under vdd on metal5, 4 um wide, 2 um inside the outline
+    foreach {layer} {metal4 metal5} {
+        strap $layer 2.0 [expr {$::ring_south + 2.0}] 6.0 [expr {$::ring_north - 2.0}]
+        strap $layer [expr {$::ring_east - 6.0}] [expr {$::ring_south + 2.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_north - 2.0}]
+        strap $layer 2.0 [expr {$::ring_south + 2.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_south + 6.0}]
+        strap $layer 2.0 [expr {$::ring_north - 6.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_north - 2.0}]
+    }
+    route metal4 1.0 [list $vss_a [dict get $channel_y vss] 4.0 [dict get $channel_y vss]]
+    edge_port vss metal4 2.0 [expr {$::ring_north - 6.0}] 6.0 [expr {$::ring_north - 2.0}] 6
+    edge_port vdd metal5 2.0 [expr {$::ring_north - 6.0}] 6.0 [expr {$::ring_north - 2.0}] 5
+
+    # OUTLINE
+    strap comment 0 $::ring_south $::ring_east $::ring_north
+    write_cell codina_lna
+}
+
+# The macro as a hierarchy, one .subckt a cell, with the routes as capacitors of the top cell,
+# and its LEF abstract. Magic writes the .ext files into the current folder.
+proc extract_codina_lna {} {
+    global output_dir
+    set folder [file join $output_dir hierarchy]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    load codina_lna -silent
+    select top cell
+    extract all
+    ext2spice hierarchy on
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice -o codina_lna.spice
+    load codina_lna_bare -silent
+    select top cell
+    extract all
+    ext2spice -o codina_lna_bare.spice
+    cd $here
+    load codina_lna -silent
+    lef write [file join $output_dir codina_lna.lef] -hide
+}
+
 # CELLS
 # CELLS in the environment narrows the run to some of the drawn cells
-set cells {load cg_pair cs_pair mirror}
+set cells {load cg_pair cs_pair mirror codina_lna}
 if {[info exists ::env(CELLS)]} {
     set cells $::env(CELLS)
 }
@@ -1017,5 +1303,9 @@ foreach cell $cells {
         puts stderr "core.tcl: $cell: $message"
         exit 1
     }
+}
+if {"codina_lna" in $cells && [catch extract_codina_lna message]} {
+    puts stderr "core.tcl: extraction of codina_lna: $message"
+    exit 1
 }
 quit -noprompt

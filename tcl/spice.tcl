@@ -1,5 +1,14 @@
 namespace eval spice {
-    namespace export environment slurp spit simulate value devices
+    namespace export environment slurp spit simulate value devices top_level
+}
+
+# The macro's top level as extracted, with its routes as capacitors, which make extract writes.
+proc spice::top_level {root} {
+    set path [file join $root build merged codina_lna.spice]
+    if {![file exists $path]} {
+        error "no $path; make extract writes it from the drawn macro"
+    }
+    return $path
 }
 
 proc spice::environment {name} {

@@ -62,4 +62,76 @@ test merge-2.6 {garbled junction} -body {
     netlist::merge ".subckt one a b g\nX0 a g b vss sky130_fd_pr__nfet_01v8 ad=1.5q w=1 l=0.15\n.ends\n"
 } -returnCodes error -result {netlist: X0 ad is not a number: "1.5q"}
 
+# HIERARCHICAL TOP LEVEL
+
+set hierarchy [spice::slurp [file join $test_directory cases netlist_hierarchy.spice]]
+set bare [spice::slurp [file join $test_directory cases netlist_bare.spice]]
+set schematic {top {in out vss} amp {in out vss}}
+
+test top-1.1 {ports and instance nodes follow the schematic's order, the substrate is vss} -body {
+    set lines [split [netlist::top $hierarchy $bare top $schematic] \n]
+    list [lindex $lines 1] [instance [join $lines \n] xa] [instance [join $lines \n] xb]
+} -result {{.subckt top in out vss} {xa in out vss amp} {xb mid bias vss amp}}
+
+test top-1.2 {route capacitors are the top cell's less the bare placement's, in farads} -body {
+    regexp -all -inline -line {^C\S+ .*$} [netlist::top $hierarchy $bare top $schematic]
+} -result {{Croute0 bias mid -1.25e-16} {Croute1 in out 2.5e-16} {Croute2 mid vss -2.5e-16} {Croute3 out vss 1.5e-15}}
+
+test top-1.3 {capacitors to nets inside instances are left out and summed} -body {
+    lsearch -inline [split [netlist::top $hierarchy $bare top $schematic] \n] {\* left out*}
+} -result {* left out: 3 capacitors to nets inside instances, 1.9 fF in all}
+
+test top-1.4 {the leaves' definitions stay out} -body {
+    regexp -all -line {^\.subckt} [netlist::top $hierarchy $bare top $schematic]
+} -result 1
+
+test top-1.5 {a bare placement equal to the macro leaves no route} -body {
+    set same [string map {".subckt top vss in out" ".subckt top_bare vss in out"} $hierarchy]
+    regexp -all -line {^C} [netlist::top $hierarchy $same top $schematic]
+} -result 0
+
+test top-1.6 {port lists of schematic files} -body {
+    netlist::schematic_ports [list [file join $test_directory cases netlist_fingers.spice]]
+} -result {pair {a b g vss}}
+
+test top-2.1 {no top cell} -body {
+    netlist::top $hierarchy $bare core $schematic
+} -returnCodes error -result {netlist: no .subckt core}
+
+test top-2.2 {a port the layout lacks} -body {
+    netlist::top $hierarchy $bare top {top {in out vss vdd} amp {in out vss}}
+} -returnCodes error -result {netlist: top has ports "vss in out" in the layout and "in out vss vdd" in the schematic}
+
+test top-2.3 {an instance of a cell with no schematic} -body {
+    netlist::top $hierarchy $bare top {top {in out vss}}
+} -returnCodes error -result {netlist: xa is an instance of amp, which is no schematic cell}
+
+test top-2.4 {a schematic port left unconnected} -body {
+    netlist::top $hierarchy $bare top {top {in out vss} amp {in out vss enable}}
+} -returnCodes error -result {netlist: port enable of xa (amp) reaches no net of top}
+
+test top-2.5 {an instance short of nodes} -body {
+    netlist::top [string map {"Xa out VSUBS in amp" "Xa out VSUBS amp"} $hierarchy] $bare top $schematic
+} -returnCodes error -result {netlist: xa has 2 nodes for the 3 ports of amp}
+
+test top-2.6 {garbled capacitor} -body {
+    netlist::top [string map {0.25f 0.25q} $hierarchy] $bare top $schematic
+} -returnCodes error -result {netlist: c0 value is not a number: "0.25q"}
+
+test top-2.7 {a device in the top cell} -body {
+    netlist::top [string map {"C0 in out 0.25f" "R0 in out 100"} $hierarchy] $bare top $schematic
+} -returnCodes error -result {netlist: the top cell holds an element other than an instance or a capacitor: r0 in out 100}
+
+test top-2.8 {a continuation line first} -body {
+    netlist::top "+ a b\n$hierarchy" $bare top $schematic
+} -returnCodes error -result {netlist: a continuation line opens the netlist}
+
+test top-2.9 {no .ends} -body {
+    netlist::top ".subckt top in out vss\nXa out vss in amp\n" $bare top $schematic
+} -returnCodes error -result {netlist: no .ends after .subckt top}
+
+test top-2.10 {no bare placement} -body {
+    netlist::top $hierarchy $hierarchy top $schematic
+} -returnCodes error -result {netlist: no .subckt top_bare in the bare placement}
+
 cleanupTests
