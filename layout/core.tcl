@@ -545,8 +545,9 @@ proc mirror_pfet {cell width fingers length} {
 # UNIT
 # Switch, degeneration and mirror pfet stacked from vdd at the top to the drain at the bottom,
 # on an nwell that abuts its neighbours. Each terminal that leaves the unit ends in a via1 on
-# a lane of its own; the lanes and the tracks over them belong to the array.
-proc mirror_unit {sizes slots} {
+# a lane of its own; the lanes and the tracks over them belong to the array. The stack stands
+# lift above the bottom of the unit, leaving room for tracks under the drain and gate terminals.
+proc mirror_unit {sizes slots lift} {
     dict with sizes {}
     lassign [mirror_pfet mirror_switch $xs_width $xs_fingers $xs_length] switch switch_strips switch_finger switch_reach
     lassign [mirror_pfet mirror_device $xm_width $xm_fingers $xm_length] unit unit_strips unit_finger unit_reach
@@ -560,7 +561,8 @@ proc mirror_unit {sizes slots} {
     set edge [expr {$width / 2}]
 
     # vertical stack
-    set unit_bottom 1.18
+    set drain [expr {$lift + 0.45}]
+    set unit_bottom [expr {$lift + 1.18}]
     set unit_top [expr {$unit_bottom + $unit_finger}]
     set resistor_bottom [expr {$unit_top + 0.62}]
     set resistor_top [expr {$resistor_bottom + $body + 4.32}]
@@ -593,13 +595,13 @@ proc mirror_unit {sizes slots} {
         if {$index % 2 == 0} {
             strap metal1 [expr {$x - 0.115}] $unit_top [expr {$x + 0.115}] [expr {$resistor_bottom + 0.3}]
         } else {
-            strap metal1 [expr {$x - 0.115}] 0.29 [expr {$x + 0.115}] $unit_bottom
+            strap metal1 [expr {$x - 0.115}] [expr {$drain - 0.16}] [expr {$x + 0.115}] $unit_bottom
             lappend drains $x
         }
         incr index
     }
-    strap metal1 [expr {[lindex $drains 0] - 0.13}] 0.29 [expr {[lindex $drains end] + 0.13}] 0.61
-    mirror_via via1 0 0.45
+    strap metal1 [expr {[lindex $drains 0] - 0.13}] [expr {$drain - 0.16}] [expr {[lindex $drains end] + 0.13}] [expr {$drain + 0.16}]
+    mirror_via via1 0 $drain
 
     # gates out on li
     set switch_gate [expr {$switch_bottom - 0.32}]
@@ -626,11 +628,11 @@ proc mirror_unit {sizes slots} {
     set supply [expr {$inner / 2}]
     mirror_via via1 $supply [expr {$switch_top + 0.5}]
     mirror_via via2 $supply [expr {$switch_top + 0.5}]
-    strap metal3 -$edge [expr {$switch_top + 0.1}] $edge [expr {$switch_top + 0.9}]
+    strap metal3 -$edge [expr {$switch_top + 0.33}] $edge [expr {$switch_top + 0.67}]
 
     return [dict create width $width height $height supply [expr {$switch_top + 0.5}] \
         lanes [dict create switch -$outer upper -$inner drain 0 lower $inner gate $outer] \
-        terminals [dict create switch $switch_gate upper $upper drain 0.45 lower $lower gate $unit_gate]]
+        terminals [dict create switch $switch_gate upper $upper drain $drain lower $lower gate $unit_gate]]
 }
 
 # Distance from the centre of a res_high_po to the middle of its head contact
@@ -796,10 +798,14 @@ proc draw_mirror {} {
     set terminals {switch upper lower drain gate}
 
     # tracks over each row from the bottom; a net named twice gets a double track
-    # The order is symmetric about vss, which parts the gate lines; each gate line lies beside
-    # its own diode node and away from the outputs.
+    # The p diode node and gate line run under the drain and gate terminals and the n pair over
+    # them, and the lift puts the terminals between the two, so no lane of one side crosses the
+    # other side's pair. A spare slot carries no track. The spares keep other metal3 off both
+    # pairs, because an edge within a few microns couples along the whole row.
+    set lift 2.56
     set slots {
-        rfn outp outp b2 outn outn rfp rdn dn gn vss gp dp rdp
+        spare spare dp gp spare spare spare dn gn spare spare spare
+        rfn outp outp b2 outn outn rfp rdn vss rdp
         ru1p ru1n ru2p ru2n ru3p ru3n
         adp adn afp afn au1p au1n au2p au2n au3p au3n
         b0 b1 b3
@@ -808,7 +814,7 @@ proc draw_mirror {} {
     # ARRAY
     set unit [mirror_unit [dict create xs_width $xs_width xs_fingers $xs_fingers \
         xs_length $xs_length xm_width $xm_width xm_fingers $xm_fingers xm_length $xm_length \
-        xr_width $xr_width xr_length $xr_length] [llength $slots]]
+        xr_width $xr_width xr_length $xr_length] [llength $slots] $lift]
     set sizes [dict create xsh_length $xsh_length xcb_width $xcb_width xcb_length $xcb_length \
         xcb_columns $xcb_columns xcb_rows $xcb_rows xmsh_width $xmsh_width \
         xmsh_length $xmsh_length xrsh_length $xrsh_length]

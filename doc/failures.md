@@ -94,7 +94,17 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 - Failed: the pole of the diode node falls from 2.1 GHz on the schematic to 1.27 GHz at tt and 1.08 GHz at ss_hot on the extracted core, below the 1.5 GHz that the noise budget assumes (`diode_pole_ghz` of the ac bench, `signoff sim signoff/codina.toml ac --corner tt`). NF at 862 MHz at tt rose from 4.32 to 4.49 dB.
 - Cause: the gate line and dp run as metal3 tracks along the three rows of the mirror array, and they carry about 350 fF of wiring to vss, vdd, the outputs and the unit sources, plus about 90 fF of Cb's bottom plate on dp (Magic's extraction of build/merged/mirror.spice).
-- Open: shorter gate-line straps, or Cb with its bottom plate kept off the array's tracks, would recover part of it.
+- Attempt: the mirror's row tracks were reordered. The p diode node and gate line run in two neighbouring slots under the units' drain and gate terminals and the n pair above them, with three spare slots on each side of each pair, and the unit stack stands 2.56 um higher to make room. The supply track at the top of each unit is 0.34 um tall in place of 0.8 um. The cell grew from 32,912 to 39,907 um2. The figures below are from `make extract` and `signoff sim signoff/codina.toml ac` and `noise` at each corner, and the wiring is the sum of the Cw lines of build/merged/mirror.spice on each net, leaving out the part between a gate line and its own diode node, which sits in parallel with Cb.
+
+| Figure | Before | After |
+|---|---|---|
+| Wiring on gp and dp | 402 fF | 248 fF |
+| Wiring on gn and dn | 378 fF | 269 fF |
+| Pole at tt, ss_cold, ss_hot, ff_cold, ff_hot | 1.28, 1.39, 1.08, 1.60, 1.34 GHz | 1.38, 1.49, 1.17, 1.73, 1.45 GHz |
+| NF at ff_hot, ss_hot, tt | 5.37, 5.17, 4.51 dB | 5.31, 5.09, 4.46 dB |
+| S11 at ss_cold | -8.56 dB | -8.60 dB |
+
+- Still open: the wiring fell by 38% on the p side and 29% on the n side, short of half. About 87 fF of what is left on each side is Cb's bottom plate over the substrate, which no routing removes. Each gate and diode track keeps about 0.09 fF/um of fringe to the nwell along three rows of 151 um, and the n lanes still run about 2 um past the unit sources and the output lanes. The schematic gives 2.19 GHz at tt and 1.85 GHz at ss_hot (`signoff sim signoff/codina.toml ac --corner CORNER --schematic`), so the extracted capacitance is still about 1.59 times that of the devices alone, against 1.23 times for 1.5 GHz at ss_hot. The pole stays 0.33 GHz short at ss_hot, 0.12 GHz at tt, 0.05 GHz at ff_hot and 0.01 GHz at ss_cold, and only ff_cold is met.
 
 ## Reference copies off after a degeneration change
 
