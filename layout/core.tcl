@@ -1110,7 +1110,7 @@ proc draw_codina_lna {} {
     set cs_x 258.7
     set cg_x 280.25
     set mirror_x 353.7
-    set load_x 478.0
+    set load_x 500.0
     set placement [list \
         cs_pair 270 $cs_x 0 cs \
         cg_pair 90v $cg_x 0 cg \
