@@ -71,7 +71,8 @@ proc cmloop::open_loop {text ports} {
 
 # DECK AND RUN
 
-proc cmloop::deck {code header netlist top fixture} {
+# sinks holds, for p and n, the instance names of that side's M5 in the cmfb subcircuit.
+proc cmloop::deck {code header netlist top fixture sinks} {
     variable sweep
     set lines [list "* Codina common-mode loop at code $code" $header]
     lappend lines ".include \"$netlist\"" ".include \"$top\"" ".include \"$fixture\""
@@ -82,9 +83,11 @@ proc cmloop::deck {code header netlist top fixture} {
     lappend lines "alter vsig acmag = 0" "op"
 
     # The M5 currents come from the devices, since the degeneration resistor's value moves
-    # with the resistor corner.
+    # with the resistor corner. An extracted cmfb holds M5 under names of its own, as one
+    # instance or several.
     foreach side {p n} {
-        lappend lines "let sink_${side}_current = @m.xlna.xcm.xm5${side}.msky130_fd_pr__nfet_01v8\[id\]"
+        set terms [lmap name [dict get $sinks $side] {string cat "@m.xlna.xcm.$name.msky130_fd_pr__nfet_01v8\[id\]"}]
+        lappend lines "let sink_${side}_current = [join $terms " + "]"
         lappend lines "print sink_${side}_current"
     }
 
@@ -242,6 +245,10 @@ proc cmloop::main {root} {
     set header [spice::slurp [spice::environment SIGNOFF_HEADER]]
     set netlist [spice::environment SIGNOFF_NETLIST]
     set ports [subckt_ports [spice::slurp $netlist] cmfb]
+    set sinks [dict create]
+    foreach side {p n} {
+        dict set sinks $side [spice::devices [spice::slurp $netlist] cmfb out$side vcmgate s5$side]
+    }
     set top [file join $dir codina_lna_open.spice]
     spice::spit $top [open_loop [spice::slurp [file join $root spice codina_lna.spice]] $ports]
     set fixture [file join $root bench fixture.sp]
@@ -251,7 +258,7 @@ proc cmloop::main {root} {
         foreach run {voltage current} {
             file delete [file join $dir cmloop_code${code}_$run.data]
         }
-        set log [spice::simulate $dir cmloop_code$code [deck $code $header $netlist $top $fixture]]
+        set log [spice::simulate $dir cmloop_code$code [deck $code $header $netlist $top $fixture $sinks]]
         set excess [expr {min([spice::value $log sink_p_current], [spice::value $log sink_n_current])}]
         set voltage_run [read_injection [file join $dir cmloop_code${code}_voltage.data]]
         set current_run [read_injection [file join $dir cmloop_code${code}_current.data]]

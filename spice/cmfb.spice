@@ -20,9 +20,11 @@ xccomp vcmfb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 * SINKS
 * the top level ties vcmgate to vcmfb, and the stability bench breaks the loop there
 * 100 ohm degeneration keeps the sink noise small and M5 out of triode at ss_cold, code 15
+* l=0.51 is the shortest res_high_po that the kit's generator draws clean of Magic's 0.35 um
+* body width rule, since its contacts reach 0.08 um into the body; it adds 0.6 ohm to 0.5 um
 xm5p outp vcmgate s5p vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xm5n outn vcmgate s5n vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xr5p s5p vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=1 mult=1
-xr5n s5n vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=1 mult=1
+xr5p s5p vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=1 mult=1
+xr5n s5n vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=1 mult=1
 
 .ends cmfb

@@ -1,0 +1,50 @@
+* CM loop of the cmfb cell closed on its own, outputs fed with the mirror's excess current
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/load.spice
+.param excess=0.4m
+.param vdiode={vdd - 0.95}
+.param rfeed=5k
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* DIODE NODES
+* held at the mirror diode's level through its small-signal resistance, 1/Gd at typical
+vdp dpsrc 0 {vdiode}
+rdp dpsrc dp 150
+rdn dpsrc dn 150
+
+* NEXT STAGE AND FEED
+* The mirror's excess over the CS current enters each output through rfeed from a level that
+* gives exactly the excess once the output sits at the diode level; the load and the mixer's
+* 200 ohm differential with 1 pF per side take no CM current.
+vfeed feed 0 {vdiode + excess * rfeed}
+rfeedp feed outp {rfeed}
+rfeedn feed outn {rfeed}
+rmixer outp outn 200
+cmixp outp 0 1p
+cmixn outn 0 1p
+xload outp outn 0 load
+
+xdut outp outn dp dn vcmfb vcmfb vbtail vdd 0 cmfb
+xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
+
+.control
+op
+let offset_low = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_low = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_low = v(vcmfb)
+print offset_low sink_low vcmfb_low
+set offset_low = $&offset_low
+alterparam excess=1.2m
+reset
+op
+let offset_high = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_high = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_high = v(vcmfb)
+print offset_high sink_high vcmfb_high
+let offset_mv = max(abs($offset_low), abs(offset_high))
+print offset_mv
+.endc
+.end
