@@ -59,7 +59,7 @@ The open rows are listed in `signoff/pending`, and the design failures behind th
 
 ## Layout
 
-`layout/core.tcl` draws the four core cells in Magic from the kit's device generators and writes one GDS a cell under `build/layout/`. Each cell has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that cell alone at the five corners.
+`layout/core.tcl` draws five core cells in Magic from the kit's device generators and writes one GDS a cell under `build/layout/`. Each cell has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that cell alone at the five corners.
 
 | Cell | Area | Row of its own configuration | Matching |
 |---|---|---|---|
@@ -67,8 +67,9 @@ The open rows are listed in `signoff/pending`, and the design failures behind th
 | cg_pair | 3,050 um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror | p and n halves in mirror image |
 | cs_pair | 56,267 um2 | k gm2 at least 46 mS | p and n halves in mirror image, M2 and its cascode in one diffusion |
 | mirror | 32,912 um2 | N at code 8 between 2.80 and 3.05 | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
+| cmfb | 4,894 um2 | output CM within 25 mV of the diode level at 0.4 and 1.2 mA excess per side | p and n halves in mirror image about y = 0, the DDA's input pairs as a common-centroid quad |
 
-In the CI run every cell passed DRC and LVS, and every row of its own configuration was met at the five corners. The areas are the figures of those runs.
+In the CI run every cell then drawn passed DRC and LVS, and every row of its own configuration was met at the five corners. The areas are the figures of those runs. cmfb was drawn after that run, and its figures come from `signoff run signoff/cmfb.toml` on its own.
 
 ![mirror layout](doc/mirror.png)
 
