@@ -1400,7 +1400,7 @@ set bias_channel {vss -140.0 vbcs -142.0 vbcas -144.0 vbsink -146.0 vbcg -148.0 
     test -154.0 trim0 -156.0 trim1 -158.0 trim2 -160.0 trim3 -162.0}
 set ring_north 146.0
 set ring_south -230.0
-set ring_east 560.0
+set ring_east 594.0
 
 proc draw_codina_lna {} {
     load codina_lna -silent
@@ -1413,11 +1413,13 @@ proc draw_codina_lna {} {
     set cg_x 280.25
     set mirror_x 353.7
     set load_x 500.0
+    set cmfb_x 543.5
     set placement [list \
         cs_pair 270 $cs_x 0 cs \
         cg_pair 90v $cg_x 0 cg \
         mirror 90v $mirror_x 0 mir \
-        load 0 $load_x 0 load]
+        load 0 $load_x 0 load \
+        cmfb 0 $cmfb_x 0 cm]
     foreach {cell orientation x y id} $placement {
         dict set ::boxes $id [macro_use $cell $orientation $x $y $id]
     }
@@ -1492,6 +1494,38 @@ proc draw_codina_lna {} {
         name_net $net metal3 $diode_b [expr {$side * 20.0}]
         strap metal4 [expr {$diode_b - 2.0}] [expr {$side * $tap_y - 2.0}] [expr {$diode_b + 2.0}] [expr {$side * $tap_y + 2.0}]
     }
+
+    # CM LOOP
+    # the output bus turns out to the DDA's output pins; its diode pins take the diode node on
+    # their own side, the south one over the mirror on metal5 and past its vdd strap on metal4
+    set sense_x 497.0
+    foreach {net side port} {outn -1 dn outp 1 dp} {
+        lassign [macro_centre cm $net] pin_x pin_y
+        route metal5 3.0 [list [expr {$load_x + 4.0}] [expr {$side * $output_y}] [expr {$sense_x + 10.0}] [expr {$side * $output_y}]]
+        route metal5 2.0 [list [expr {$sense_x + 10.0}] [expr {$side * $output_y}] [expr {$sense_x + 10.0}] $pin_y]
+        macro_stack 3 5 [expr {$sense_x + 10.0}] $pin_y
+        route metal3 0.6 [list [expr {$sense_x + 10.0}] $pin_y $pin_x $pin_y]
+    }
+    foreach {net side port} {dp -1 dn dn 1 dp} {
+        lassign [macro_centre mir $net] strap_x strap_y
+        lassign [macro_centre cm $port] pin_x pin_y
+        route metal5 2.0 [list $strap_x $strap_y 480.0 $strap_y]
+        macro_stack 4 5 480.0 $strap_y
+        route metal4 1.0 [list 480.0 $strap_y $sense_x $strap_y $sense_x $pin_y $pin_x $pin_y]
+    }
+    lassign [macro_pin cm vcmfb] - x1 y1 x2 y2
+    lassign [macro_pin cm vcmgate] - gate_x1 gate_y1 gate_x2 gate_y2
+    strap metal3 $x1 $y1 $x2 $gate_y2
+    name_net vcmfb metal3 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    lassign [macro_centre cm vbtail] x y
+    route metal3 0.6 [list $x $y $x [dict get $::bias_channel vbtail]]
+    name_net vbtail metal3 $x [expr {$y - 5.0}]
+    lassign [macro_centre cm vss] x y
+    macro_stack 3 4 $x $y 0.4
+    route metal4 1.0 [list $x $y $x [expr {$::ring_south + 4.0}]]
+    lassign [macro_centre cm vdd] x y
+    macro_stack 4 5 $x $y
+    route metal5 2.0 [list $x $y $x [expr {$::ring_south + 4.0}]]
 
     # CS AND CG BIAS, TEST, VSS
     # each line leaves its pin on its own layer and turns south in channel A (vbcg in channel
