@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise trim iip2 iip3 power cmloop function model
-DRAWN := load cg_pair cs_pair mirror
+DRAWN := load cg_pair cs_pair mirror bias
 CROSSINGS := ss_low_passives ff_high_passives ff_cold_low_supply ss_hot_high_supply tt_cold tt_hot
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

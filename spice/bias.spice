@@ -10,7 +10,8 @@ xrref rr vss vss sky130_fd_pr__res_high_po w=1.41 l=12.2 m=1
 
 * sink gates see the reference through a 3 MHz low-pass
 xrfs iref vbsink vss sky130_fd_pr__res_high_po w=0.35 l=10 m=1
-xcfs vbsink vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
+* a MIM unit is at most 30 um a side, so 50 um square is drawn as four 24.9 um units of equal capacitance
+xcfs vbsink vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=4 mult=4
 
 * PMOS REFERENCE, ALSO THE DDA TAIL GATE
 * its degeneration must equal the sink replica's, or every PMOS copy carries more than iref
@@ -18,7 +19,6 @@ xcfs vbsink vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 xmn2 vbtail iref rn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrn2 rn2 vss vss sky130_fd_pr__res_high_po w=1.41 l=12.2 m=1
 xmpd vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-cpb vbtail vss 10f
 
 * SHIFT SINK GATE
 * replica of the mirror's shift sinks at five times their current, 1 kohm for 0.1 V of degeneration
@@ -32,7 +32,8 @@ xcsh vbshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 xmpcg vbcg vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=4.74 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
 xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=19.3 m=1
-xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+* 70 um square drawn as eight 24.6 um units of equal capacitance, as are xccs and xcca
+xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
 
 * CS GATE
 * M2 replica at 27/950 under its own cascode replica, which puts I2 near 3.8 mA with the
@@ -40,13 +41,13 @@ xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 xmpcs vbcs vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xm2cr vbcs vbcas csr vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
 xm2r csr vbcs vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=3 ad=5.85 as=5.85 pd=41.51 ps=41.51
-xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
 
 * CASCODE GATE
 * cascode replica above 2.5 kohm puts the M2 drain near 0.25 V
 xmpca vbcas vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xmcd vbcas vbcas car vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
 xrca car vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
-xcca vbcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+xcca vbcas vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
 
 .ends bias
