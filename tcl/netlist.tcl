@@ -102,10 +102,17 @@ proc netlist::Value {text what} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
+# ngspice applies m to the kit's fixed-width resistors (res_high_po_1p41 and the like) only
+# while some instance of the generic res_high_po is in the same netlist, so a joined group of
+# them is written as the generic resistor with its drawn width.
 proc netlist::Join {key group} {
     lassign $key model nodes size
     lassign $group name members
     set count [llength $members]
+    if {$count > 1 && [regexp {^(sky130_fd_pr__res_high_po)_([0-9]+)p([0-9]+)$} $model -> generic units hundredths]} {
+        set model $generic
+        set size [linsert $size 0 w=$units.$hundredths]
+    }
     set line [list $name {*}$nodes $model {*}$size]
     foreach junction {ad as pd ps} {
         set sum 0.0

@@ -21,9 +21,13 @@ test merge-1.2 {another width stays apart and alone} -body {
     instance [netlist::merge $fingers] X2
 } -result {X2 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1 as=3 pd=2 ps=4}
 
-test merge-1.3 {resistor units of one length join, another length stays apart} -body {
+test merge-1.3 {resistor units of one length join as the generic resistor, another length stays apart} -body {
     list [instance [netlist::merge $fingers] X3] [instance [netlist::merge $fingers] X5]
-} -result {{X3 a vss vss sky130_fd_pr__res_high_po_1p41 l=12.2 m=2 mult=2} {X5 a vss vss sky130_fd_pr__res_high_po_1p41 l=9.8}}
+} -result {{X3 a vss vss sky130_fd_pr__res_high_po w=1.41 l=12.2 m=2 mult=2} {X5 a vss vss sky130_fd_pr__res_high_po_1p41 l=9.8}}
+
+test merge-1.7 {a joined resistor group of another width keeps its width} -body {
+    instance [netlist::merge ".subckt one a\nX0 a vss vss sky130_fd_pr__res_high_po_5p73 l=0.51\nX1 a vss vss sky130_fd_pr__res_high_po_5p73 l=0.51\n.ends\n"] X0
+} -result {X0 a vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=2 mult=2}
 
 test merge-1.4 {parasitic capacitors, title and ports are kept, merged units gone} -body {
     set merged [netlist::merge $fingers]
