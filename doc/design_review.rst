@@ -166,3 +166,75 @@ the first release. Rows 13 to 18 keep its findings.
        prints Re and Im of Zin at 48, 100, 500 and 862 MHz.
      - ``ac`` and ``trim`` benches (``cancel_code`` beside
        ``trim_code``) (CI)
+
+Third round
+-----------
+
+The plan for the drawn macro and the gain modes was reviewed after the
+third release, from the netlists, benches and layout script and from the
+noise records. Rows 19 to 24 keep its findings. The gain modes come in the
+fifth release and bypass in the sixth, so rows 19, 21, 22 and 23 are
+covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The CM loop loses its margin in modes 1 and 2, where fewer output
+       units raise the outputs' common-mode resistance.
+     - serious
+     - The compensation switches with the mode.
+     - ``cm_stability`` rows in modes 1 and 2 at codes 0 and 15, fifth
+       release
+   * - 20
+     - A flat extraction of the macro breaks the benches that reach inside
+       the blocks, the loop break of cmloop, the model bench's wire loads
+       and the planted faults.
+     - serious
+     - The macro is extracted as a hierarchy with the schematic's instance
+       names, and the route capacitance is what the top cell adds over the
+       bare placement (``tcl/netlist.tcl``). vcmfb and vcmgate are two
+       pins of the cmfb joined by one strap in the top cell. The model
+       bench reads the extracted routes, and both circuit faults patch the
+       drawing.
+     - every row of ``signoff/codina.toml`` on
+       ``build/merged/codina_lna.spice``, and the faults check (CI);
+       ``tests/netlist.test`` (CI)
+   * - 21
+     - In bypass the outputs have no DC source.
+     - serious
+     - vcmfb is held at vss and high-value resistors tie each output to its
+       diode node.
+     - bypass rows and the mode-change row, sixth release
+   * - 22
+     - Gain steps after the transconductors cannot raise IIP3, and a CG
+       device left on in bypass limits it.
+     - serious
+     - Modes 1 and 2 are held to the specification's IIP3 limit, and bypass
+       turns the CG pair off.
+     - ``iip3`` rows in modes 1 and 2 (fifth release) and in bypass (sixth
+       release)
+   * - 23
+     - The drawn mirror cannot scale by exactly a half and a quarter, and
+       steering into nodes of different Vds splits unevenly.
+     - serious
+     - The fixed units split in rounded groups, the trim groups stay on,
+       and the steered current goes to a dump near the outputs' level.
+     - step rows, the NF rows of modes 1 and 2 and the printed excess
+       current in every mode, fifth release
+   * - 24
+     - The noise figure row is out of reach at the hot corners (F - 1 of
+       2.44 at ff_hot and 862 MHz against 1.82).
+     - analysis
+     - The locked row carries ``out_of_reach`` with four records. The three
+       cheapest levers (wiring of the diode node and gate line, N and gm2
+       raised together, 150 ohm under M5) are attempts 5 to 7 in
+       doc/failures.md.
+     - ``nf`` row on the macro's extraction, listed in ``signoff/pending``
+       with its best figure (CI)

@@ -1297,19 +1297,25 @@ proc draw_cmfb {} {
     cmfb_mirror metal3 $west [expr {$out_y - 0.3}] $pad_x [expr {$out_y + 0.3}]
 
     # DIODE NODES
-    # dp crosses to a2 on metal4 west of outn's climb; dn reaches b2 straight
-    strap metal4 $west 9.25 -7.35 9.75
-    strap metal4 -7.85 -6.25 -7.35 9.75
-    strap metal4 -7.85 -6.25 $bar_x -5.75
-    cmfb_stack $bar_x -6.0 1 4
-    strap metal4 $west -9.75 -$bar_x -9.25
-    cmfb_stack -$bar_x -9.5 1 4
+    # Both lines step off the sinks at the west edge. dn comes down to the top of b2's bar and
+    # dp runs below it across the lower row to a2, so that the two never cross.
+    set jog [expr {$west + 0.5}]
+    strap metal4 $west 9.25 [expr {$jog + 0.25}] 9.75
+    strap metal4 [expr {$jog - 0.25}] 2.75 [expr {$jog + 0.25}] 9.75
+    strap metal4 [expr {$jog - 0.25}] 2.75 -9.75 3.25
+    strap metal4 -10.25 -2.25 -9.75 3.25
+    strap metal4 -10.25 -2.25 -$bar_x -1.75
+    cmfb_stack -$bar_x -2.0 1 4
+    strap metal4 $west -9.75 [expr {$jog + 0.25}] -9.25
+    strap metal4 [expr {$jog - 0.25}] -9.75 [expr {$jog + 0.25}] [expr {0.25 - $quad_y}]
+    strap metal4 [expr {$jog - 0.25}] [expr {-0.25 - $quad_y}] $bar_x [expr {0.25 - $quad_y}]
+    cmfb_stack $bar_x -$quad_y 1 4
 
     # PINS
     pin outp metal3 $west [expr {$out_y - 0.3}] [expr {$west + 1.0}] [expr {$out_y + 0.3}]
     pin outn metal3 $west [expr {-$out_y - 0.3}] [expr {$west + 1.0}] [expr {-$out_y + 0.3}]
-    pin dp metal4 $west 9.25 [expr {$west + 1.0}] 9.75
-    pin dn metal4 $west -9.75 [expr {$west + 1.0}] -9.25
+    pin dp metal4 $west -9.75 [expr {$west + 1.0}] -9.25
+    pin dn metal4 $west 9.25 [expr {$west + 1.0}] 9.75
     pin vcmgate metal3 $west 0.7 [expr {$west + 1.0}] 1.3
     pin vcmfb metal3 $west -1.3 [expr {$west + 1.0}] -0.7
     pin vss metal3 [expr {$sink_x - 0.25}] $south [expr {$sink_x + 0.25}] [expr {$south + 1.0}]
@@ -1896,8 +1902,8 @@ proc draw_codina_lna {} {
     }
 
     # CM LOOP
-    # the output bus turns out to the DDA's output pins; its diode pins take the diode node on
-    # their own side, the south one over the mirror on metal5 and past its vdd strap on metal4
+    # the output bus turns out to the DDA's output pins; the diode nodes come from the mirror's
+    # straps, over the mirror on metal5 and past its vdd strap on metal4
     set sense_x 497.0
     foreach {net side port} {outn -1 dn outp 1 dp} {
         lassign [macro_centre cm $net] pin_x pin_y
@@ -1906,7 +1912,7 @@ proc draw_codina_lna {} {
         macro_stack 3 5 [expr {$sense_x + 10.0}] $pin_y
         route metal3 0.6 [list [expr {$sense_x + 10.0}] $pin_y $pin_x $pin_y]
     }
-    foreach {net side port} {dp -1 dn dn 1 dp} {
+    foreach {net side port} {dp -1 dp dn 1 dn} {
         lassign [macro_centre mir $net] strap_x strap_y
         lassign [macro_centre cm $port] pin_x pin_y
         route metal5 2.0 [list $strap_x $strap_y 480.0 $strap_y]
