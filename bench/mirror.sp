@@ -30,8 +30,8 @@ xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 op
 let ratio_p = i(vsenseoutn) / i(vsensep)
 let ratio_n = i(vsenseoutp) / i(vsensen)
-* the worse side is the one further from 38/13
-let ideal = 38 / 13
+* the worse side is the one further from 38/12
+let ideal = 38 / 12
 let p_worse = abs(ratio_p - ideal) ge abs(ratio_n - ideal)
 let ratio = p_worse * ratio_p + (1 - p_worse) * ratio_n
 let vshift_v = v(dp) - v(xdut.gp)

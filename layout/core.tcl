@@ -378,12 +378,12 @@ proc cs_pair_cc {side units columns} {
 }
 
 proc draw_cs_pair {} {
-    set m2_width 950
+    set m2_width 1030
     set m2_length 0.15
-    set m2_fingers 95
-    set m2c_width 600
+    set m2_fingers 103
+    set m2c_width 650
     set m2c_length 0.15
-    set m2c_fingers 60
+    set m2c_fingers 65
     set sw_width 400
     set sw_length 0.15
     set sw_fingers 40
@@ -763,7 +763,7 @@ proc draw_mirror {} {
     set xin_width 1         ;# and xi0n .. xi3n
     set xi_length 0.15
     set xsh_width 0.69      ;# level shift xshp, xshn
-    set xsh_length 28
+    set xsh_length 30.2
     set xcb_width 24.5      ;# bypass xcbp, xcbn, each an array of columns by rows
     set xcb_length 25
     set xcb_columns 2
@@ -780,11 +780,13 @@ proc draw_mirror {} {
     # mirror image of the other, and every group of each side has its centroid on the centre
     # of the array, except bit 0: one unit a side cannot sit on the centre for both sides, so
     # each sits one column off it, p to the right. The diode, fixed and eight-unit groups are
-    # also spread over the rows as evenly as their counts allow.
+    # also spread over the rows as evenly as their counts allow. The 12 diodes of a side leave
+    # two inner slots as dummies and fill an edge slot of the bottom row, so that their
+    # centroid stays exact with four diodes to a row.
     set map {
         .DdEfDfEfFcFfDfFbFfE.eFfBfFdFfCfFeFdFeDd.
-        FdFfDfFfFdFeFeDcFdCa.AcDfCdEfEfDfFfFdFfDf
-        e.fEdFfCeFfDdFfFBDfF.fFdbfFfDdFfEcFfDeF.E
+        FdFfDfFfF.FeFeDcFdCa.AcDfCdEfEf.fFfFdFfDf
+        edfEdFfCeFfD.FfFBDfF.fFdbfFf.dFfEcFfDeFDE
     }
 
     # nets of a unit: switch gate, switch drain, resistor foot, drain, gate

@@ -35,11 +35,11 @@ xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=19.3 m=1
 xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 
 * CS GATE
-* M2 replica at 27/950 under its own cascode replica, which puts I2 near 3.8 mA with the
+* M2 replica at 27.3/1030 under its own cascode replica, which puts I2 near 4.1 mA with the
 * excess at code 0 above 10% of I2
 xmpcs vbcs vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xm2cr vbcs vbcas csr vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
-xm2r csr vbcs vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=3 ad=5.85 as=5.85 pd=41.51 ps=41.51
+xm2r csr vbcs vss vss sky130_fd_pr__nfet_01v8 w=27.3 l=0.15 nf=3 ad=5.92 as=5.92 pd=41.97 ps=41.97
 xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 
 * CASCODE GATE

@@ -18,11 +18,11 @@ xswp gp test vbcs vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=66 as=67.9 p
 xswn gn test vbcs vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=66 as=67.9 pd=413.2 ps=426.9
 
 * COMMON-SOURCE DEVICES
-* 950 um from the pin budget of 2.4 pF per side, gm2 near 60 mS at 3.8 mA
-xm2p xp gp vss vss sky130_fd_pr__nfet_01v8 w=950 l=0.15 nf=95 ad=156.7 as=157.9 pd=981.4 ps=989.9
-xm2n xn gn vss vss sky130_fd_pr__nfet_01v8 w=950 l=0.15 nf=95 ad=156.7 as=157.9 pd=981.4 ps=989.9
-* cascodes remove the Miller capacitance from the input
-xm2cp outn vbcas xp vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=99 as=100.45 pd=619.8 ps=630.09
-xm2cn outp vbcas xn vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=99 as=100.45 pd=619.8 ps=630.09
+* 1030 um keeps k gm2 Rs on N = (30 + code)/12 at M2's current density, gm2 near 64 mS at 4.1 mA
+xm2p xp gp vss vss sky130_fd_pr__nfet_01v8 w=1030 l=0.15 nf=103 ad=169.9 as=171.2 pd=1064 ps=1073.3
+xm2n xn gn vss vss sky130_fd_pr__nfet_01v8 w=1030 l=0.15 nf=103 ad=169.9 as=171.2 pd=1064 ps=1073.3
+* cascodes remove the Miller capacitance from the input, 65 fingers of M2's 10 um
+xm2cp outn vbcas xp vss sky130_fd_pr__nfet_01v8 w=650 l=0.15 nf=65 ad=107.3 as=108.8 pd=671.5 ps=682.6
+xm2cn outp vbcas xn vss sky130_fd_pr__nfet_01v8 w=650 l=0.15 nf=65 ad=107.3 as=108.8 pd=671.5 ps=682.6
 
 .ends cs_pair

@@ -2,13 +2,13 @@
 
 Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 to 862 MHz on SKY130. It sits in front of the up-conversion mixer of a double-conversion terrestrial and cable TV tuner, with a 100 ohm differential source AC-coupled on the board and a 200 ohm differential load with 1 pF per side. It runs from 1.71 to 1.89 V over -40 to 85 C.
 
-Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/13. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current and holds the outputs at the level of the diode nodes.
+Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/12. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current and holds the outputs at the level of the diode nodes.
 
-The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0.26 V at tt) below its diode node through a 13 kohm resistor that carries 20 uA from a small sink, and a 10 pF MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners (doc/headroom.md).
+The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0.28 V at tt) below its diode node through a 14 kohm resistor that carries 20 uA from a small sink, and a 10 pF MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners (doc/headroom.md).
 
 ```
             vdd ──────────┬──────────────────────────┬──────── vdd
-                    mirror│ (13 diode + 45 units),   │
+                    mirror│ (12 diode + 45 units),   │
                           │ gates at dp - Vshift     │
      inp ──┬──► CG M1p ──►dp ══ N·i ══► outn ◄── M2cp ◄── CS M2p ◄── Cc ◄── inp
            │      │ gate vbcg           │  ▲           gate bias Rg, test switch to vbcs

@@ -2,13 +2,13 @@
 
 Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 to 862 MHz on SKY130. It drives the up-conversion mixer of a double-conversion terrestrial and cable TV tuner.
 
-Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a 40 pF MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/13, which spans 2.31 to 3.46. The test pin switches the CS gates to their bias, which silences the CS path without moving its current.
+Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a 40 pF MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/12, which spans 2.50 to 3.75. The test pin switches the CS gates to their bias, which silences the CS path without moving its current.
 
 The mirror's gates do not sit on the diode nodes. Each gate line is held Vshift below its diode node by a res_high_po carrying a small sink current, and a MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current over the CS current and holds the outputs at the level of the diode nodes. The excess must stay positive at every code, or the loop opens.
 
 ```
             vdd ──────────┬──────────────────────────┬──────── vdd
-                    mirror│ (13 diode + 45 units),   │
+                    mirror│ (12 diode + 45 units),   │
                           │ gates at dp - Vshift     │
      inp ──┬──► CG M1p ──►dp ══ N·i ══► outn ◄── M2cp ◄── CS M2p ◄── Cc ◄── inp
            │      │ gate vbcg           │  ▲           gate bias Rg, test switch to vbcs
