@@ -379,12 +379,12 @@ proc cs_pair_cc {side units columns} {
 }
 
 proc draw_cs_pair {} {
-    set m2_width 950
+    set m2_width 1030
     set m2_length 0.15
-    set m2_fingers 95
-    set m2c_width 600
+    set m2_fingers 103
+    set m2c_width 650
     set m2c_length 0.15
-    set m2c_fingers 60
+    set m2c_fingers 65
     set sw_width 400
     set sw_length 0.15
     set sw_fingers 40
@@ -764,7 +764,7 @@ proc draw_mirror {} {
     set xin_width 1         ;# and xi0n .. xi3n
     set xi_length 0.15
     set xsh_width 0.69      ;# level shift xshp, xshn
-    set xsh_length 28
+    set xsh_length 30.2
     set xcb_width 24.5      ;# bypass xcbp, xcbn, each an array of columns by rows
     set xcb_length 25
     set xcb_columns 2
@@ -781,11 +781,13 @@ proc draw_mirror {} {
     # mirror image of the other, and every group of each side has its centroid on the centre
     # of the array, except bit 0: one unit a side cannot sit on the centre for both sides, so
     # each sits one column off it, p to the right. The diode, fixed and eight-unit groups are
-    # also spread over the rows as evenly as their counts allow.
+    # also spread over the rows as evenly as their counts allow. The 12 diodes of a side leave
+    # two inner slots as dummies and fill an edge slot of the bottom row, so that their
+    # centroid stays exact with four diodes to a row.
     set map {
         .DdEfDfEfFcFfDfFbFfE.eFfBfFdFfCfFeFdFeDd.
-        FdFfDfFfFdFeFeDcFdCa.AcDfCdEfEfDfFfFdFfDf
-        e.fEdFfCeFfDdFfFBDfF.fFdbfFfDdFfEcFfDeF.E
+        FdFfDfFfF.FeFeDcFdCa.AcDfCdEfEf.fFfFdFfDf
+        edfEdFfCeFfD.FfFBDfF.fFdbfFf.dFfEcFfDeFDE
     }
 
     # nets of a unit: switch gate, switch drain, resistor foot, drain, gate
@@ -1475,9 +1477,11 @@ proc draw_bias {} {
     set mn2_width 20
     set mc_width 4.74       ;# CG replicas xmrc and xm1d
     set mc_length 0.15
-    set mcs_width 27        ;# CS replica xm2r
+    set mcs_width 27.3      ;# CS replica xm2r
     set mcs_fingers 3
     set mcas_width 15.79    ;# cascode replicas xm2cr and xmcd
+    set mst_width 10        ;# start-up xmst
+    set mst_length 0.15
     set mcs_length 0.15
     set msh_width 10        ;# shift replica xmshd
     set msh_length 0.5
@@ -1511,6 +1515,7 @@ proc draw_bias {} {
     set pfet sky130_fd_pr__pfet_01v8
     set parts [dict create]
     dict set parts bias_cg_replica [bias_mos bias_cg_replica $nfet $mc_width $mc_length 1 0]
+    dict set parts bias_start [bias_mos bias_start $pfet $mst_width $mst_length 2 1]
     dict set parts bias_sink_replica [bias_mos bias_sink_replica $nfet $mref_width $mn_length 2 1]
     dict set parts bias_tail_reference [bias_mos bias_tail_reference $nfet $mn2_width $mn_length 2 1]
     dict set parts bias_cs_replica [bias_mos bias_cs_replica $nfet $mcs_width $mcs_length $mcs_fingers 1]
@@ -1615,8 +1620,9 @@ proc draw_bias {} {
     set half [dict get $copy half]
     set strap_height [dict get $copy strap]
     set row_west [expr {$row_x - 3.6}]
-    set row_east [expr {$row_x + 6 * $pitch + 3.6}]
-    set rail_east [expr {$row_x + 6 * $pitch + $ring_x + 1.0}]
+    set start_x [expr {$row_x + 7 * $pitch}]
+    set row_east [expr {$start_x + 3.6}]
+    set rail_east [expr {$start_x + $ring_x + 1.0}]
     # one well over the generators' own, which stand 3.6 um and 6.095 um from each centre
     strap nwell $row_west [expr {$pfet_y - 6.095}] $row_east [expr {$pfet_y + 6.095}]
     strap metal1 $row_west $vdd_y $rail_east [expr {$vdd_y + 1.0}]
@@ -1642,6 +1648,22 @@ proc draw_bias {} {
         }
         incr index
     }
+
+    # start-up pfet east of the row: its ring on the rail, its source band (the middle strip)
+    # out past the drain band to iref, its drain to rb and its gate to vbcg
+    set start [dict get $parts bias_start]
+    place bias_start $start_x $pfet_y
+    set start_ring [dict get $start ring_y]
+    set start_half [dict get $start half]
+    set start_last [dict get $start last]
+    set start_strap [dict get $start strap]
+    strap metal1 [expr {$start_x - 0.3}] [expr {$pfet_y + $start_ring - 0.1}] [expr {$start_x + 0.3}] [expr {$vdd_y + 0.5}]
+    set source_x [expr {$start_x + $start_last + 0.8}]
+    strap metal2 [expr {$start_x + $start_last}] [expr {$pfet_y + $start_half - $start_strap}] \
+        [expr {$source_x + 0.15}] [expr {$pfet_y + $start_half}]
+    bias_riser $source_x [expr {$pfet_y + $start_half - 0.5}] iref
+    bias_riser $start_x [expr {$pfet_y - $start_half + $start_strap}] rb
+    bias_riser [expr {$start_x - [dict get $start ring_x]}] $pfet_y vbcg
 
     # LINES
     # Each line is a metal4 strap from its capacitor's bar, or from its track, to the north edge.
