@@ -52,7 +52,7 @@ build/model/codina.osdi: model/codina.va
 	openvaf $< -o $@
 
 pictures: layout
-	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+	@for cell in $(DRAWN) codina_lna; do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # TESTS
 unit:
