@@ -62,6 +62,12 @@ proc write_cell {cell} {
 proc draw_load {} {
     load load -silent
     device sky130_fd_pr__res_high_po_1p41 {l 8.5 viagt 100 viagb 100}
+    # Each head comes up to a metal2 pad: Magic's hierarchical extraction joins the macro's
+    # straps to plain metal, not to metal drawn over a child's contact array.
+    foreach y {5.6 -5.6} {
+        mirror_via via1 0 $y
+        strap metal2 -0.6 [expr {$y - 0.6}] 0.6 [expr {$y + 0.6}]
+    }
     pin outp metal1 -0.6 5.0 0.6 6.2
     pin outn metal1 -0.6 -6.2 0.6 -5.0
     pin vss metal1 -1.2 6.8 1.2 7.0
@@ -1904,7 +1910,7 @@ proc draw_codina_lna {} {
         route metal5 3.0 [list $output_b [expr {$side * $output_y}] [expr {$load_x + 4.0}] [expr {$side * $output_y}]]
         macro_stack 4 5 $mirror_out_x [expr {$side * $output_y}] 1.2
         lassign [macro_centre load $net] x y
-        macro_stack 1 5 $x $y
+        macro_stack 2 5 $x $y
         name_net $net metal5 $output_b [expr {$side * $output_y}]
     }
 
@@ -2103,27 +2109,25 @@ proc refresh_cells {} {
 }
 
 # The macro as a hierarchy, one .subckt a cell, with the routes as capacitors of the top cell,
-# and its LEF abstract. Magic writes the .ext files into the current folder.
+# beside its bare placement. This runs as a second pass (EXTRACT in the environment) on the
+# cells that the drawing pass saved under build/layout/mag, because ext2spice leaves out the
+# cells that the kit's generators drew in the same session, the load among them.
 proc extract_codina_lna {} {
     global output_dir
     set folder [file join $output_dir hierarchy]
     file delete -force $folder
     file mkdir $folder
-    set here [pwd]
     cd $folder
-    load codina_lna -silent
-    select top cell
-    extract all
-    ext2spice hierarchy on
-    ext2spice cthresh 0
-    ext2spice format ngspice
-    ext2spice -o codina_lna.spice
-    load codina_lna_bare -silent
-    select top cell
-    extract all
-    ext2spice -o codina_lna_bare.spice
-    cd $here
-    load codina_lna -silent
+    addpath [file join $output_dir mag]
+    foreach cell {codina_lna codina_lna_bare} {
+        load $cell -silent
+        select top cell
+        extract all
+        ext2spice hierarchy on
+        ext2spice cthresh 0
+        ext2spice format ngspice
+        ext2spice -o $cell.spice
+    }
 }
 
 # CELLS
@@ -2132,15 +2136,18 @@ set cells {load cg_pair cs_pair mirror cmfb bias codina_lna}
 if {[info exists ::env(CELLS)]} {
     set cells $::env(CELLS)
 }
+if {[info exists ::env(EXTRACT)]} {
+    if {[catch extract_codina_lna message]} {
+        puts stderr "core.tcl: extraction of codina_lna: $message"
+        exit 1
+    }
+    quit -noprompt
+}
 # Magic's batch mode goes on after a failed command, so a failure must end the run itself.
 foreach cell $cells {
     if {[catch {draw_$cell} message]} {
         puts stderr "core.tcl: $cell: $message"
         exit 1
     }
-}
-if {"codina_lna" in $cells && [catch extract_codina_lna message]} {
-    puts stderr "core.tcl: extraction of codina_lna: $message"
-    exit 1
 }
 quit -noprompt

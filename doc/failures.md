@@ -111,6 +111,19 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
   2. M2 at 950 um with a 25.2 um replica and the 13 kohm shift: S11 at ss_cold -8.13 dB, ff_hot 5.20 dB. The input capacitance at 862 MHz rose almost as much as with 1030 um, so most of the S11 loss came from the stack, not from M2's gate.
   3. M2 at 990 um (cascode 630 um) with a 26.3 um replica: S11 at ss_cold -8.01 dB with the 13 kohm shift and -8.27 dB with 14 kohm, where NF is 5.17 dB at ff_hot, 4.97 dB at ss_hot and 4.34 dB at tt.
 - Kept: attempt 6 with 1030 um and 14 kohm. ff_hot stays 0.66 dB over the limit, so the nf row remains out of reach. S11 at ss_cold keeps 0.15 dB, about 0.07 pF per side, which the macro's input routes must leave; variant 3 is the fallback, at 0.12 dB more S11 margin for 0.01 to 0.03 dB of NF. The diode-node pole fell by about 4% at every corner, and the figures above include it.
+- Attempt 5 is the wiring of the mirror's diode node and gate line, in the entry on the diode-node pole below. Attempt 7 is 150 ohm under M5 in place of 100 ohm (res_high_po 5.73 x 1.36 um), on top of attempts 5 and 6.
+- On the drawn macro the three attempts were measured one after another, each with `make extract` and `signoff sim signoff/codina.toml BENCH --corner CORNER` (noise at ff_hot, ss_hot and tt, ac at ss_cold, power at tt, cmloop at every corner), all six blocks extracted and the routes from the macro's hierarchical extraction:
+
+| Figure | Attempt 5 | Attempts 5 and 6 | Attempts 5, 6 and 7 |
+|---|---|---|---|
+| NF at 862 MHz, ff_hot, ss_hot, tt | 5.30, 5.06, 4.45 dB | 5.16, 4.91, 4.31 dB | 5.10, 4.88, 4.27 dB |
+| NF at 100 MHz, ff_hot, ss_hot, tt | 5.14, 4.74, 4.42 dB | 4.96, 4.56, 4.24 dB | 4.92, 4.53, 4.21 dB |
+| S11 at ss_cold | -8.63 dB | -8.18 dB | -8.18 dB |
+| Power at tt, code 15 | 31.7 mW | 33.7 mW | 33.5 mW |
+| CM phase margin at ss_cold | | 56.2 deg | 61.3 deg |
+
+- Attempt 7 missed the cmfb's own row: the output common mode sat 27.9 mV from the diode level at ff_cold against 25 mV (`signoff run signoff/cmfb.toml`), because M5 needs more gate drive over the larger degeneration and the DDA's finite gain turns that into offset. It gave 0.06 dB at ff_hot.
+- Kept: attempts 5 and 6. The nf row stays out of reach at the hot corners with the figure of the CI run, and the 4.5 dB limit is met at tt.
 
 ## Diode-node pole after extraction
 
@@ -224,3 +237,39 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: the model's noise figure at tt and code 8 was 4.19 dB at 100 MHz against 4.48 dB on the transistor LNA (the check of `make records`, both on the extracted core of the tt fit). The mirror's diode side gave 1.54 times more noise power at the LNA's output than the model gave it.
 - Cause: the block deck shorts the pins to measure the diode side's and the CG devices' noise, and the CG device's output conductance, 1.68 mS at tt, then shunts the diode node (6.2 mS), so the bench saw that noise reduced by gd/(gd + gds). In the LNA the CG source sits at the source resistance and takes far less of it.
 - Fix: the model's CG branch carries gds, and the bench refers the CG, diode-side and sink noise back through the splits that the model makes itself. The check gives 4.45 dB against 4.48 dB at 100 MHz, 4.33 against 4.25 dB at 500 MHz, and 4.76 against 4.57 dB at 862 MHz, where the model's gain is 0.18 dB low (doc/records.md).
+
+## Resistor groups of one unit once every cell was extracted
+
+- Failed: with cmfb and bias extracted as well, the tester refused its pick at tt because |Gc| no longer rose with the code, and the LNA's gain was about 0.1 (`signoff sim signoff/codina.toml ac --corner tt`). The operating point had 2.2 mA of supply current against 15.7 mA, and replacing any one extracted cell by its schematic brought it back.
+- Cause: ngspice applies m to the kit's fixed-width resistors (res_high_po_1p41 and the like, as Magic writes them) only while some instance of the generic res_high_po stands in the same netlist. The schematics of cmfb and bias had held one, so every joined resistor group of the extracted cells had been simulated right. With all six cells extracted, each group (the sinks' 19 units, the mirror's degeneration) became one unit. A test deck of one res_high_po_1p41 with m=19 gives the current of one unit, and of nineteen as soon as a generic res_high_po is added.
+- Fix: `make extract` writes each joined group of fixed-width resistors as the generic res_high_po with its drawn width (tcl/netlist.tcl, tested in tests/netlist.test). The LNA's gain at tt was then 14.98 dB at its least in band and S11 -9.44 dB, as expected for the design at that point.
+
+## High-resistance implant missing from the macro's GDS
+
+- Failed: the macro's LVS read every res_high_po as res_generic_po, and its DRC found 213 rpm.1a faults (`signoff run signoff/codina_lna.toml`), while each cell passed on its own GDS.
+- Cause: Magic leaves out the layers made by bloat-all, here rpm (86/20), from a cell that it has already written to a GDS file in the same session. The cells are written one by one before the macro, so the macro's copy of every resistor cell lost its implant. A two-cell test showed the same: a parent written after its child lost the child's rpm.
+- Fix: before the macro is written, layout/core.tcl saves every cell under build/layout/mag and reads it back. Every cell of the macro's GDS then matches its own GDS layer by layer (klayout comparison of the two).
+
+## Route capacitance of the hierarchical extraction
+
+- Failed: the top cell of Magic's hierarchical netlist held -2.5 pF between vdd and vss and about -0.3 pF on nets inside the mirror, and the same placement with no route drawn still held -3.6 pF.
+- Cause: Magic's top cell carries corrections to the substrate capacitance of its instances' own hierarchical netlists. The simulated leaves come from their own flat extractions, which need no such correction.
+- Fix: layout/core.tcl extracts the macro and a bare copy of its placement, and tcl/netlist.tcl keeps the difference as the route capacitance (dp 17 fF, dn 17 fF, outp 24 fF, outn 36 fF on the macro as drawn). Capacitors from a route to a net inside a block have no node to reach in a leaf extracted on its own and are left out; they sum to about 43 fF, most of it over the mirror, and the netlist says so in a comment.
+
+## Diode nodes sensed across the axis
+
+- Failed: with the cmfb's dp pin on its north side, the macro first wired the diode node dn to it and dp to its dn pin, which keeps the common mode that the DDA senses. The diode-node pole fell from 1.365 to 1.264 GHz at tt (`signoff sim signoff/codina.toml ac --corner tt`, with and without the exchange in the top level).
+- Cause: each DDA pair then compares an output with the diode node of the other half, which moves in opposite phase, so the pair's tail no longer follows its gates and their capacitance reaches the diode node several times over. With the schematic's pairing (outp with dp, outn with dn) the two gates move together and the tail bootstraps them.
+- Fix: the cmfb's dp pin moved to the south side and dn to the north, and the top level keeps the schematic's pairing.
+
+## Shorts in the first macro
+
+- Failed: the first macro's hierarchical netlist had vbcas on vss and outn on vdd, and the bias cell overlapped the east side of the ring (`make extract`, whose top-level netlist named the wrong nets).
+- Cause: a via stack of the CG pair's vss landed on the metal2 that led vbcas out of the CS pair's corner; the cmfb's vdd strap crossed the outn pin route on metal5; and the 435 um bias strip was placed 10 um too far east.
+- Fix: vbcas is tapped 10 um off the axis, the cmfb's supplies run on metal4 under the pin routes, and the bias sits at x = 148 um. The macro passes LVS (`signoff run signoff/codina_lna.toml`).
+
+## Supply-current spikes during the ss_cold power-up
+
+- Failed: the ss_cold power-up of the function bench showed supply-current spikes of 5 to 12 mA every 2 to 3 ns from 0.835 to 0.91 us of the ramp (`signoff sim signoff/codina.toml function --corner ss_cold`, rerun to 1 us with every bias node saved).
+- Cause: the reference pin had no path to ground until vbcg rose. The reference diode sits under the cascode whose gate is vbcg, and vbcg comes from the PMOS copies of the reference, so the bench's 100 uA charged iref to 12.7 V and the sinks' gate line vbsink to 11.8 V. Once vbcg reached about 0.57 V the cascode turned on and the reference relaxed between rb = 0 and 0.6 V with the spikes. The same deck with a 10 ps maximum step and reltol of 1e-4 gave spikes of up to 16.8 mA, and with trapezoidal integration 12.4 mA, so the relaxation belongs to the circuit, not to the integration.
+- Fix: a pfet (w=10 l=0.15) from iref to rb beside the cascode, gate on vbcg, gives the reference its path while vbcg is low and is off once vbcg stands about 0.2 V above iref. In the same deck the largest step of supply current between 0.8 and 0.95 us falls from 11.6 mA to 0.024 mA, and iref peaks at 1.97 V, where the bench's ideal current source still drives it above the ramping supply. A diode-connected nfet in the same place held iref to 1.54 V but carried current in steady state, and took the bias cell's I1 row to 1.79 mA at ff_cold (`signoff run signoff/bias.toml`).
