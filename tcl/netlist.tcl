@@ -295,6 +295,12 @@ proc netlist::top {text bare top schematic} {
     if {![dict size $uses]} {
         error "netlist: $top holds no instance"
     }
+    set instanced [lmap fields $lines {expr {[string index [lindex $fields 0] 0] eq "x" ? [lindex $fields end] : [continue]}}]
+    foreach cell [lsort [dict keys $schematic]] {
+        if {$cell ne $top && $cell ni $instanced} {
+            error "netlist: $top holds no instance of $cell"
+        }
+    }
 
     # routes: the top cell's capacitors less the bare placement's
     set capacitors [Capacitors $lines $uses]

@@ -134,6 +134,10 @@ test top-2.9 {no .ends} -body {
     netlist::top ".subckt top in out vss\nXa out vss in amp\n" $bare top $schematic
 } -returnCodes error -result {netlist: no .ends after .subckt top}
 
+test top-2.11 {a schematic cell left out of the layout} -body {
+    netlist::top $hierarchy $bare top {top {in out vss} amp {in out vss} load {a b}}
+} -returnCodes error -result {netlist: top holds no instance of load}
+
 test top-2.10 {no bare placement} -body {
     netlist::top $hierarchy $hierarchy top $schematic
 } -returnCodes error -result {netlist: no .subckt top_bare in the bare placement}

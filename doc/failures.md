@@ -116,13 +116,15 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 | Figure | Attempt 5 | Attempts 5 and 6 | Attempts 5, 6 and 7 |
 |---|---|---|---|
-| NF at 862 MHz, ff_hot, ss_hot, tt | 5.30, 5.06, 4.45 dB | 5.16, 4.91, 4.31 dB | 5.10, 4.88, 4.27 dB |
-| NF at 100 MHz, ff_hot, ss_hot, tt | 5.14, 4.74, 4.42 dB | 4.96, 4.56, 4.24 dB | 4.92, 4.53, 4.21 dB |
-| S11 at ss_cold | -8.63 dB | -8.18 dB | -8.18 dB |
+| NF at 862 MHz, ff_hot, ss_hot, tt | 5.32, 5.08, 4.45 dB | 5.18, 4.93, 4.32 dB | 5.12, 4.89, 4.29 dB |
+| NF at 100 MHz, ff_hot, ss_hot, tt | 5.15, 4.75, 4.41 dB | 4.97, 4.57, 4.25 dB | 4.93, 4.54, 4.22 dB |
+| S11 at ss_cold | -8.62 dB | -8.17 dB | -8.17 dB |
 | Power at tt, code 15 | 31.7 mW | 33.7 mW | 33.5 mW |
-| CM phase margin at ss_cold | | 56.2 deg | 61.3 deg |
+| CM phase margin at ss_cold | 55.8 deg | 56.2 deg | 61.3 deg |
+| Diode-node pole at ss_cold | 1.48 GHz | 1.44 GHz | 1.44 GHz |
 
 - Attempt 7 missed the cmfb's own row: the output common mode sat 27.9 mV from the diode level at ff_cold against 25 mV (`signoff run signoff/cmfb.toml`), because M5 needs more gate drive over the larger degeneration and the DDA's finite gain turns that into offset. It gave 0.06 dB at ff_hot.
+- A first set of these figures was taken while the macro's extracted top level still lacked the load (the entry on the load left out of the hierarchy below). They were 0.01 to 0.02 dB lower and are not kept.
 - Kept: attempts 5 and 6. The nf row stays out of reach at the hot corners with the figure of the CI run, and the 4.5 dB limit is met at tt.
 
 ## Diode-node pole after extraction
@@ -273,3 +275,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: the ss_cold power-up of the function bench showed supply-current spikes of 5 to 12 mA every 2 to 3 ns from 0.835 to 0.91 us of the ramp (`signoff sim signoff/codina.toml function --corner ss_cold`, rerun to 1 us with every bias node saved).
 - Cause: the reference pin had no path to ground until vbcg rose. The reference diode sits under the cascode whose gate is vbcg, and vbcg comes from the PMOS copies of the reference, so the bench's 100 uA charged iref to 12.7 V and the sinks' gate line vbsink to 11.8 V. Once vbcg reached about 0.57 V the cascode turned on and the reference relaxed between rb = 0 and 0.6 V with the spikes. The same deck with a 10 ps maximum step and reltol of 1e-4 gave spikes of up to 16.8 mA, and with trapezoidal integration 12.4 mA, so the relaxation belongs to the circuit, not to the integration.
 - Fix: a pfet (w=10 l=0.15) from iref to rb beside the cascode, gate on vbcg, gives the reference its path while vbcg is low and is off once vbcg stands about 0.2 V above iref. In the same deck the largest step of supply current between 0.8 and 0.95 us falls from 11.6 mA to 0.024 mA, and iref peaks at 1.97 V, where the bench's ideal current source still drives it above the ramping supply. A diode-connected nfet in the same place held iref to 1.54 V but carried current in steady state, and took the bias cell's I1 row to 1.79 mA at ff_cold (`signoff run signoff/bias.toml`).
+
+## Load left out of the macro's hierarchy
+
+- Failed: the macro's hierarchical netlist had no load instance, so every bench simulated the LNA without its 2.2 kohm load while the macro's LVS, which reads the flat GDS, passed. The model row then missed at 0.62 dB at tt, with the transistor LNA 0.5 dB above the model at every code (`signoff sim signoff/codina.toml model --corner tt`).
+- Cause: ext2spice leaves out of a hierarchical netlist the cells that the kit's generators drew in the same Magic session, here the load and every resistor array. The same cells, read back from their saved .mag files in a new session, were written at once. The transistor deck of the model run gave 15.86 dB at code 0 with the previous top level's load and 16.36 dB with the extracted one.
+- Fix: layout/core.tcl extracts the macro in a second pass (EXTRACT in the environment) from the cells that the drawing pass saves under build/layout/mag, and tcl/netlist.tcl refuses a top level that lacks a schematic instance. The load's heads also come up to metal2 pads, on which the macro's straps land.
