@@ -121,9 +121,10 @@ the first release. Rows 13 to 18 keep its findings.
      - Growing M2 for flicker takes the pin to about 4.2 pF per side and
        S11 to -6.1 dB at 862 MHz.
      - serious
-     - M2 is sized from the pin budget (950 um), and k rises through a
-       40 pF Cc with its bottom plate on the gate side. The test switch
-       shrank to 400 um for the same budget (doc/failures.md).
+     - M2 is sized from the pin budget (950 um, 1030 um since N and gm2
+       were raised together), and k rises through a 40 pF Cc with its
+       bottom plate on the gate side. The test switch shrank to 400 um for
+       the same budget (doc/failures.md).
      - ``s11`` row at every corner on the extracted core, ``nf`` row at
        100 MHz (CI); ``make noise-breakdown`` gives the flicker share
    * - 14
@@ -131,9 +132,11 @@ the first release. Rows 13 to 18 keep its findings.
        degeneration, so the uncancelled CG share grows at 862 MHz.
      - serious
      - The gate line is bypassed to dp by Cb, and the mirror keeps
-       10 um units with 550 ohm. On the extracted core the pole is
-       1.08 GHz at ss_hot and 1.28 GHz at tt, below its 1.5 GHz budget,
-       because of the mirror's gate-line wiring (doc/failures.md).
+       10 um units with 550 ohm. The mirror's tracks were rearranged to
+       cut the gate-line and diode-node wiring by a third, and on the
+       macro extraction the pole is 1.11 GHz at ss_hot and 1.32 GHz at
+       tt, still below its 1.5 GHz budget except at ff_cold
+       (``bash .ci/run``, doc/failures.md).
      - ``ac`` bench prints ``diode_pole_ghz`` at every corner; ``nf`` row
        at 862 MHz (CI)
    * - 15
@@ -153,10 +156,10 @@ the first release. Rows 13 to 18 keep its findings.
      - The noise budget is short at ff_hot, 4.55 to 4.7 dB on the
        schematic.
      - serious
-     - The sink degeneration was sized with the shift's headroom, and three
-       more levers were tried (doc/failures.md). The ``nf`` row stays open
-       at ff_hot (5.37 dB) and ss_hot (5.17 dB), and at tt by 0.01 dB, each
-       at 862 MHz, in the last CI run (``bash .ci/run``).
+     - The sink degeneration was sized with the shift's headroom, and six
+       levers were tried (doc/failures.md). The ``nf`` row stays open at
+       ff_hot (5.18 dB) and ss_hot (4.93 dB), each at 862 MHz, and is met
+       at tt (4.32 dB) on the macro extraction (``bash .ci/run``).
      - ``nf`` row at ff_hot (CI), listed in ``signoff/pending``
    * - 18
      - The shift corner, the S11 of the first release and the gap between

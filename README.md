@@ -4,6 +4,8 @@ Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 t
 
 Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/12. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current and holds the outputs at the level of the diode nodes.
 
+The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its LEF abstract for the tuner chip's floorplan. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from a hierarchical extraction of the drawn macro.
+
 The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0.28 V at tt) below its diode node through a 14 kohm resistor that carries 20 uA from a small sink, and a 10 pF MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners (doc/headroom.md).
 
 ```
@@ -34,46 +36,66 @@ A behavioural model in Verilog-A (model/codina.va, one side at one trim code, an
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone, which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The four drawn cells (load, cg_pair, cs_pair and mirror) are simulated on their extracted netlists, and cmfb and bias on their schematics with junction areas and estimated wire loads. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
+The table comes from `bash .ci/run` on a clean clone with an empty HOME (687 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain, 48 to 862 MHz | at least 12 dB | 13.39 dB | ff_hot | extracted core | met |
-| s11, 48 to 862 MHz | at most -8 dB | -8.56 dB | ss_cold | extracted core | met |
-| nf, 100 to 862 MHz | at most 4.5 dB | 5.37 dB | ff_hot | extracted core | missed (ss_hot 5.17 dB, tt 4.51 dB, all at 862 MHz) |
-| nf_stretch | at most 3.5 dB | 4.51 dB | tt | extracted core | missed, stretch |
-| trim, NF excess at 500 MHz | at most 0.2 dB | 0.112 dB | ss_cold | extracted core | met |
-| trim_mismatch | at most 0.2 dB | 0.079 dB | tt sample 12 | extracted core | met |
-| iip2 | at least +25 dBm | +41.1 dBm | tt sample 3 | extracted core | met |
-| iip3 | at least -12 dBm | +0.70 dBm | ff_cold | extracted core | met |
-| iip3_stretch | at least -8 dBm | +1.31 dBm | tt | extracted core | met, stretch |
-| power at code 15 | at most 35 mW | 31.7 mW | tt | extracted core | met |
-| cm_stability, phase margin | at least 45 deg | 55.3 deg | ss_cold | extracted core | met |
-| function_tt, gain after power-up | at least 12 dB | 17.85 dB | tt | extracted core | met |
-| function, gain after power-up | at least 12 dB | 16.05 dB | ff_hot | extracted core | met |
-| model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.141 dB | ss_hot | model against the extracted core | met (0.113 to 0.141 dB over the corners) |
+| gain, 48 to 862 MHz | at least 12 dB | 13.77 dB | ff_hot | macro extraction | met |
+| s11, 48 to 862 MHz | at most -8 dB | -8.17 dB | ss_cold | macro extraction | met |
+| nf, 100 to 862 MHz | at most 4.5 dB | 5.18 dB | ff_hot | macro extraction | missed at the hot corners (ss_hot 4.93 dB, both at 862 MHz), out of reach; met at tt (4.32 dB), ss_cold and ff_cold |
+| nf_stretch | at most 3.5 dB | 4.32 dB | tt | macro extraction | missed, stretch |
+| trim, NF excess at 500 MHz | at most 0.2 dB | 0.102 dB | ss_cold | macro extraction | met |
+| trim_mismatch | at most 0.2 dB | 0.080 dB | tt sample 18 | macro extraction | met |
+| iip2 | at least +25 dBm | +40.4 dBm | tt sample 12 | macro extraction | met |
+| iip3 | at least -12 dBm | +0.77 dBm | ff_cold | macro extraction | met |
+| iip3_stretch | at least -8 dBm | +1.31 dBm | tt | macro extraction | met, stretch |
+| power at code 15 | at most 35 mW | 33.7 mW | tt | macro extraction | met |
+| cm_stability, phase margin | at least 45 deg | 56.2 deg | ss_cold | macro extraction | met |
+| function_tt, gain after power-up | at least 12 dB | 18.32 dB | tt | macro extraction | met |
+| function, gain after power-up | at least 12 dB | 16.46 dB | ff_hot | macro extraction | met |
+| model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.142 dB | ss_cold | model against the macro extraction | met (0.118 to 0.142 dB over the corners) |
 
-"Extracted core" means that load, cg_pair, cs_pair and mirror are simulated on their extracted netlists and cmfb and bias on their schematics. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". The decks of the run hold the four drawn cells as netlists "extracted by the project" (each run's cells.spice) and cmfb and bias as schematics. The run took 615 s on 8 cores.
+"Macro extraction" means that each of the six blocks is simulated on Magic's extraction of its own layout, with parallel fingers joined, and that the top level is the macro's hierarchical extraction, with the six instances under their schematic names and the routes as capacitors. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". Each run's cells.spice holds the six blocks as netlists "extracted by the project" (110 device instances and 813 parasitic capacitors in all), and each deck includes the top level from build/merged/codina_lna.spice.
 
-The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after four recorded attempts, and by 0.01 dB at tt, where it peaks at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (34.6 deg at ss_cold) and the trim bit order fault by the model row (0.53 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`.
+The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after six recorded attempts and is out of reach there; at ff_hot it is 4.97 dB at 100 MHz and 5.18 dB at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (35.1 deg at ss_cold) and the trim bit order fault by the model row (0.55 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`; both come from the previous release's core, before the macro was drawn, and say so.
 
 ## Layout
 
-`layout/core.tcl` draws five core cells in Magic from the kit's device generators and writes one GDS a cell under `build/layout/`. Each cell has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that cell alone at the five corners.
+`layout/core.tcl` draws the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate and no router. `make layout` writes one GDS a cell and the macro's LEF under `build/layout/`, then extracts the macro as a hierarchy in a second pass. Each block has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that block alone at the five corners, and `signoff/codina_lna.toml` does the same for the macro with the LEF check.
 
-| Cell | Area | Row of its own configuration | Matching |
+| Cell | Area | Row of its own configuration (worst in the CI run) | Matching |
 |---|---|---|---|
-| load | 42 um2 | RL between 1.7 and 2.7 kohm | one straight resistor |
-| cg_pair | 3,050 um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror | p and n halves in mirror image |
-| cs_pair | 56,267 um2 | k gm2 at least 46 mS | p and n halves in mirror image, M2 and its cascode in one diffusion |
-| mirror | 32,912 um2 | N at code 8 between 2.80 and 3.05 | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
-| cmfb | 4,894 um2 | output CM within 25 mV of the diode level at 0.4 and 1.2 mA excess per side | p and n halves in mirror image about y = 0, the DDA's input pairs as a common-centroid quad |
+| load | 42 um2 | RL between 1.7 and 2.7 kohm (2.60 kohm, ss_hot) | one straight resistor |
+| cg_pair | 3,050 um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror (81.5 ohm, ff_cold) | p and n halves in mirror image |
+| cs_pair | 56,267 um2 | k gm2 at least 50 mS (51.7 mS, ff_hot) | p and n halves in mirror image, M2 and its cascode in one diffusion |
+| mirror | 39,907 um2 | N at code 8 within 4% of 38/12 (3.200, ff_hot) | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
+| cmfb | 4,894 um2 | output CM within 25 mV of the diode level at 0.4 and 1.2 mA excess per side (22.1 mV, ff_hot) | the DDA's input pairs as a common-centroid quad, the load mirror and the M5 sinks in mirror image about the axis |
+| bias | 42,185 um2 | I1 between 1.81 and 1.92 mA with the CG pair as load (1.912 mA, ss_hot) | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference, the CS replica beside its cascode replica |
+| codina_lna | 242,352 um2 | gain at 100 MHz and code 8 on its flat extraction at least 12 dB (16.17 dB, ff_hot), area at most 0.25 mm2 | |
 
-In the CI run every cell then drawn passed DRC and LVS, and every row of its own configuration was met at the five corners. The areas are the figures of those runs. cmfb was drawn after that run, and its figures come from `signoff run signoff/cmfb.toml` on its own.
+Every configuration passed DRC and LVS in the CI run, and the macro's LEF passed the LEF check.
 
-![mirror layout](doc/mirror.png)
+### The macro
 
-The LNA's benches simulate Magic's extraction (capacitance only) with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`make extract`, `tcl/netlist.tcl`). Every parasitic capacitor is kept. The join keeps the kit's mismatch scaling and made one iip2 run about eight times faster. Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time. It raises Cc and Cb by about 5% and k by about 0.4%, and is left as extracted.
+The macro is one rectangle of 594 x 408 um. The blocks sit in signal order from west to east about a horizontal axis, with the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins. Bias sits on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. The RF routes are metal5 for the outputs and the inputs over the CS pair, and metal3 for the diode nodes, and where a diode node passes under an output of its own half a vss patch on metal4 lies between them. vcmfb and vcmgate are two pins of the cmfb joined by one strap of the top cell. Pin positions are those of the LEF, with the lower left corner at (0, 0).
+
+| Pin | Layer | Edge | Centre (um) |
+|---|---|---|---|
+| inp | metal3 | west | 4.5, 203.75 |
+| inn | metal3 | west | 4.5, 322.25 |
+| outp | metal3 | east | 589.0, 301.0 |
+| outn | metal3 | east | 589.0, 225.0 |
+| iref | metal3 | south | 206.7, 4.1 |
+| trim3, trim2, trim1, trim0 | metal2 | south | x = 122.0, 125.0, 128.0, 131.0, y = 0.5 |
+| test | metal2 | south | 134.0, 0.5 |
+| vdd | metal5 | ring | 2 to 6 um inside each edge |
+| vss | metal4 | ring | 2 to 6 um inside each edge |
+
+![macro layout](doc/codina_lna.png)
+
+### Extraction for the benches
+
+`make extract` writes the netlists that the LNA's benches simulate. Each block comes from `signoff extract` of its own configuration, with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`tcl/netlist.tcl`). Every parasitic capacitor is kept, and the join keeps the kit's mismatch scaling. Joined groups of the kit's fixed-width resistors are written as the generic res_high_po, because ngspice applies m to the fixed-width ones only while a generic one stands in the same netlist. The top level comes from Magic's hierarchical extraction of the macro. Magic's top cell also carries corrections to its instances' own substrate capacitance, about -3.6 pF even with no route drawn, so `tcl/netlist.tcl` takes the routes as the top cell's capacitors less those of the bare placement, the same instances at the same places with nothing else. Capacitors from a route to a net inside a block have no node to reach in a block extracted on its own and are left out (36 fF in all, written in the netlist's last comment). Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time, and it is left as extracted.
 
 ## Getting started
 
@@ -81,14 +103,14 @@ On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, Open
 
 | Purpose | Command |
 |---|---|
-| Main job: draw and extract the core, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
+| Main job: draw and extract the macro, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
 | Tests: unit tests, then the whole sign-off | `bash .ci/run` |
 
 `make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 17 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/codina.toml` runs every bench at every corner and sample and holds each figure to the limits in `signoff/codina.limits.toml`, which is a locked copy and is never edited here, as is `signoff/corners.toml`. `make signoff` also runs the four cells' own configurations. The configurations in `signoff/extra/` serve the make targets outside CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/codina.toml` runs every bench at every corner and sample and holds each figure to the limits in `signoff/codina.limits.toml`, which is a locked copy and is never edited here, as is `signoff/corners.toml`. `make signoff` also runs the six blocks' and the macro's own configurations. The configurations in `signoff/extra/` serve the make targets outside CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Files
 
@@ -96,11 +118,11 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 |---|---|
 | spice/ | one leaf block a file (cg_pair, cs_pair, mirror, load, cmfb, bias) and the top level codina_lna |
 | model/ | the Verilog-A model of one side (`codina.va`) and the macro built from two sides (`codina.spice`) |
-| layout/ | `core.tcl`, the Magic script that draws the core, and `png.py`, which writes a layout PNG |
+| layout/ | `core.tcl`, the Magic script that draws the blocks and the macro and extracts the macro, and `png.py`, which writes a layout PNG |
 | bench/ | the board fixture, the production tester, one deck per bench, and `run.tcl`, which picks the trim code before each measurement |
-| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units (`netlist.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
+| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units and the macro's top level (`netlist.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
 | tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/`, and the planted faults in `tests/faults/` |
-| signoff/ | the LNA's configuration, one configuration a drawn cell, the locked limits and corners, the pending list, and `extra/` for the targets outside CI |
+| signoff/ | the LNA's configuration, one configuration a drawn cell and one for the macro, the locked limits and corners, the pending list, and `extra/` for the targets outside CI |
 | doc/ | the datasheet and its generator, the model's records and their generator, the design review table, the design failures, the stack headroom, the noise breakdown, the crossings and the PNGs |
 
 ## Benches
@@ -116,16 +138,18 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | cmloop | cm_stability | Tian's double injection at the break between vcmfb and the M5 gates, codes 0 and 15; also prints the M5 current at code 0 |
 | function | function_tt, function | supply ramp over 1 us, then a 100 MHz tone at -30 dBm, gain once vcmfb has settled |
 | model | model | fits the model's parameters from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, then runs the model and the transistor LNA in the fixture at 500 MHz at all 16 codes and prints the greatest gap, `gain_error_db` |
-| load, cg_pair, cs_pair, mirror | the cells' own rows | each cell loaded by its next stage, in its own configuration |
+| load, cg_pair, cs_pair, mirror, cmfb, bias | the cells' own rows | each cell loaded by its next stage, in its own configuration |
+| codina_lna | the macro's own rows | the macro's flat extraction in the board fixture at 100 MHz and code 8 |
 
 Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
 
 ## Planted faults
 
-Each fault is applied to a copy by `signoff run` in the CI run named under Results, and the figure beside it is that run's, on the extracted core.
+Each fault is applied to a copy by `signoff run` in the CI run named under Results. The two circuit faults patch the drawing, which is what the simulated netlist comes from, and are rebuilt with `make extract`.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (34.6 deg at ss_cold) |
+| `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (35.1 deg at ss_cold) |
+| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 exchanged where the macro wires its trim ports to the mirror | signoff/codina.toml | model (0.55 to 0.68 dB over the corners) |
 | `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |
-| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 swapped where the top level wires the mirror | signoff/codina.toml | model (0.68 dB at ss_hot) |
+| `tests/faults/diode_route_swap.patch`, each CG drain routed to the mirror's diode strap of the other half | signoff/codina_lna.toml | LVS |

@@ -58,11 +58,11 @@ Every row is taken at the trim code that the production procedure picks for that
 
 ## Performance
 
-The rows come from `signoff run signoff/codina.toml` and from the four drawn cells' own configurations, which `bash .ci/run` runs on every landing through `make signoff`. The curves come from `signoff sim` runs of the ac, noise and trim benches, which `make datasheet` makes at the five corners.
+The rows come from `signoff run signoff/codina.toml`, from the six drawn cells' own configurations and from the macro's, which `bash .ci/run` runs on every landing through `make signoff`. The curves come from `signoff sim` runs of the ac, noise and trim benches, which `make datasheet` makes at the five corners.
 
 @RUN@
 
-The LNA rows are simulated on the extracted core. The drawn cells (load, cg_pair, cs_pair and mirror) are Magic's capacitance-only extraction with parallel fingers joined, and cmfb and bias are schematics with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic", although the decks of the run hold the four drawn cells as extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage.
+The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from Magic's hierarchical extraction of the drawn macro: the six instances under their schematic names and the routes as capacitors. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
 
 @ROWS@
 
@@ -80,15 +80,15 @@ Outside the five corners, the crossings of the specification's ranges are run on
 
 ![Gain against frequency at the five corners](datasheet_gain.png)
 
-Differential voltage gain from the input pins to the loaded outputs, extracted core, from `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The legend gives the code that the tester picks at each corner, and the dashed line is the specification's limit.
+Differential voltage gain from the input pins to the loaded outputs, macro extraction, from `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The legend gives the code that the tester picks at each corner, and the dashed line is the specification's limit.
 
 ![S11 against frequency at the five corners](datasheet_s11.png)
 
-Input reflection against 100 ohm differential, extracted core, from the same ac run.
+Input reflection against 100 ohm differential, macro extraction, from the same ac run.
 
 ![Noise figure against frequency at the five corners](datasheet_nf.png)
 
-SSB noise figure from .noise with the source at 290 K, extracted core, from `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The bench sweeps 39 points from 100 to 862 MHz.
+SSB noise figure from .noise with the source at 290 K, macro extraction, from `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The bench sweeps 39 points from 100 to 862 MHz.
 
 ## Production trim
 
@@ -102,7 +102,7 @@ Both gains are referred to the differential pin voltage, v(outp,outn)/v(inp,inn)
 
 The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, an Rin outside 20 to 1000 ohm, and a target more than half a step outside the measured span of ratios.
 
-The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the extracted core. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
+The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the macro extraction. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
 
 @TRIM_CODES@
 
@@ -110,7 +110,7 @@ The picked code is not the code of least CG noise. The CG sink's output resistan
 
 ![Noise figure at 500 MHz against trim code at the five corners](datasheet_nf_code.png)
 
-Noise figure at 500 MHz against the code, extracted core, from `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. Solid lines are at each corner's own temperature and supply and dashed lines at 27 C and 1.8 V, where the trim row is judged. The rings mark the codes picked in `signoff run signoff/codina.toml`.
+Noise figure at 500 MHz against the code, macro extraction, from `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. Solid lines are at each corner's own temperature and supply and dashed lines at 27 C and 1.8 V, where the trim row is judged. The rings mark the codes picked in `signoff run signoff/codina.toml`.
 
 ## Verilog-A model
 
@@ -137,7 +137,21 @@ The model and the transistors sit in the same board fixture, so the gap is the m
 
 ## Layout
 
-The four drawn cells are written in Magic Tcl by layout/core.tcl from the kit's device generators, and `make layout` writes one GDS a cell. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, which is in the table above.
+layout/core.tcl draws the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
+
+The macro is 594 x 408 um (242,352 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
+
+| Pin | Layer | Edge | Centre (um) |
+|---|---|---|---|
+| inp | metal3 | west | 4.5, 203.75 |
+| inn | metal3 | west | 4.5, 322.25 |
+| outp | metal3 | east | 589.0, 301.0 |
+| outn | metal3 | east | 589.0, 225.0 |
+| iref | metal3 | south | 206.7, 4.1 |
+| trim3, trim2, trim1, trim0 | metal2 | south | 122.0, 125.0, 128.0, 131.0 at 0.5 |
+| test | metal2 | south | 134.0, 0.5 |
+| vdd | metal5 | ring | 2 to 6 um inside each edge |
+| vss | metal4 | ring | 2 to 6 um inside each edge |
 
 | Cell | Matching |
 |---|---|
@@ -145,8 +159,12 @@ The four drawn cells are written in Magic Tcl by layout/core.tcl from the kit's 
 | cg_pair | p and n halves in mirror image |
 | cs_pair | p and n halves in mirror image, M2 and its cascode in one diffusion, Cc with its bottom plate on the CS gate |
 | mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units |
+| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis |
+| bias | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference on equal degenerations, the CS replica beside its cascode replica |
 
 The pictures show the drawn layouts as `make layout` writes them, rendered by `make pictures`.
+
+![macro layout](codina_lna.png)
 
 ![load layout](load.png)
 
@@ -155,3 +173,7 @@ The pictures show the drawn layouts as `make layout` writes them, rendered by `m
 ![cs_pair layout](cs_pair.png)
 
 ![mirror layout](mirror.png)
+
+![cmfb layout](cmfb.png)
+
+![bias layout](bias.png)

@@ -3,13 +3,13 @@
 
 Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 to 862 MHz on SKY130. It drives the up-conversion mixer of a double-conversion terrestrial and cable TV tuner.
 
-Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a 40 pF MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/13, which spans 2.31 to 3.46. The test pin switches the CS gates to their bias, which silences the CS path without moving its current.
+Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a 40 pF MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/12, which spans 2.50 to 3.75. The test pin switches the CS gates to their bias, which silences the CS path without moving its current.
 
 The mirror's gates do not sit on the diode nodes. Each gate line is held Vshift below its diode node by a res_high_po carrying a small sink current, and a MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current over the CS current and holds the outputs at the level of the diode nodes. The excess must stay positive at every code, or the loop opens.
 
 ```
             vdd ──────────┬──────────────────────────┬──────── vdd
-                    mirror│ (13 diode + 45 units),   │
+                    mirror│ (12 diode + 45 units),   │
                           │ gates at dp - Vshift     │
      inp ──┬──► CG M1p ──►dp ══ N·i ══► outn ◄── M2cp ◄── CS M2p ◄── Cc ◄── inp
            │      │ gate vbcg           │  ▲           gate bias Rg, test switch to vbcs
@@ -59,48 +59,55 @@ Every row is taken at the trim code that the production procedure picks for that
 
 ## Performance
 
-The rows come from `signoff run signoff/codina.toml` and from the four drawn cells' own configurations, which `bash .ci/run` runs on every landing through `make signoff`. The curves come from `signoff sim` runs of the ac, noise and trim benches, which `make datasheet` makes at the five corners.
+The rows come from `signoff run signoff/codina.toml`, from the six drawn cells' own configurations and from the macro's, which `bash .ci/run` runs on every landing through `make signoff`. The curves come from `signoff sim` runs of the ac, noise and trim benches, which `make datasheet` makes at the five corners.
 
 | Run | Netlist | Corners | Gives |
 |---|---|---|---|
-| `signoff run signoff/codina.toml` | extracted core | tt, ss_cold, ss_hot, ff_cold, ff_hot and 20 mismatch samples at tt | the LNA rows and the trim codes |
+| `signoff run signoff/codina.toml` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot and 20 mismatch samples at tt | the LNA rows and the trim codes |
 | `signoff run signoff/load.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `load:` rows |
 | `signoff run signoff/cg_pair.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `cg_pair:` rows |
 | `signoff run signoff/cs_pair.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `cs_pair:` rows |
 | `signoff run signoff/mirror.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `mirror:` rows |
-| `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | extracted core | tt, ss_cold, ss_hot, ff_cold, ff_hot | gain and S11 curves |
-| `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | extracted core | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure curves |
-| `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | extracted core | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure against code |
+| `signoff run signoff/cmfb.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `cmfb:` rows |
+| `signoff run signoff/bias.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `bias:` rows |
+| `signoff run signoff/codina_lna.toml` | extracted macro, flat | tt, ss_cold, ss_hot, ff_cold, ff_hot | `codina_lna:` rows |
+| `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot | gain and S11 curves |
+| `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure curves |
+| `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure against code |
 
-The LNA rows are simulated on the extracted core. The drawn cells (load, cg_pair, cs_pair and mirror) are Magic's capacitance-only extraction with parallel fingers joined, and cmfb and bias are schematics with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic", although the decks of the run hold the four drawn cells as extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage.
+The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from Magic's hierarchical extraction of the drawn macro: the six instances under their schematic names and the routes as capacitors. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
 
 | Row | Figure | Limit | Typical, tt | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| `gain` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 dB | 14.74 dB | 13.39 dB | ff_hot | met | extracted core |
-| `s11` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 dB | -9.322 dB | -8.559 dB | ss_cold | met | extracted core |
-| `nf` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 dB | 4.508 dB | 5.369 dB | ff_hot | missed | extracted core |
-| `nf_stretch` | Stretch: SSB noise figure at typical, greatest over 100 to 862 MHz | at most 3.5 dB | 4.508 dB | 4.508 dB | tt | missed, stretch | extracted core |
-| `trim` | Noise figure at 500 MHz at the picked code, above the best of all 16 codes, 27 C and 1.8 V | at most 0.2 dB | 0.049 dB | 0.112 dB | ss_cold | met | extracted core |
-| `trim_mismatch` | As trim, for each fixed-seed mismatch sample at the typical corner | at most 0.2 dB | 0.048 dB, mean of 20 samples | 0.079 dB | tt sample 12 | met | extracted core |
-| `iip2` | IIP2, tones at 100 and 140 MHz, product at 240 MHz, worst mismatch sample at typical | at least 25 dBm | 46.20 dBm, mean of 20 samples | 41.14 dBm | tt sample 3 | met | extracted core |
-| `iip3` | IIP3, tones at 400 and 440 MHz | at least -12 dBm | 1.310 dBm | 0.700 dBm | ff_cold | met | extracted core |
-| `iip3_stretch` | Stretch: IIP3 at typical, tones at 400 and 440 MHz | at least -8 dBm | 1.310 dBm | 1.310 dBm | tt | met, stretch | extracted core |
-| `power` | Supply power at the highest trim code, taken from a transient | at most 35 mW | 31.74 mW | 31.74 mW | tt | met | extracted core |
-| `cm_stability` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 deg | 73.32 deg | 55.30 deg | ss_cold | met | extracted core |
-| `function_tt` | Main function: gain of a 100 MHz tone after power-up from 0 V, typical corner alone | at least 12 dB | 17.85 dB | 17.85 dB | tt | met | extracted core |
-| `function` | Main function: gain of a 100 MHz tone after power-up from 0 V, every corner | at least 12 dB | 17.85 dB | 16.05 dB | ff_hot | met | extracted core |
-| `model` | Verilog-A model against transistors, gain at 500 MHz, greatest error over the 16 codes | at most 0.5 dB | 0.137 dB | 0.141 dB | ss_hot | met | model against the extracted core |
+| `gain` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 dB | 15.16 dB | 13.77 dB | ff_hot | met | macro extraction |
+| `s11` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 dB | -9.011 dB | -8.168 dB | ss_cold | met | macro extraction |
+| `nf` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 dB | 4.323 dB | 5.176 dB | ff_hot | missed | macro extraction |
+| `nf_stretch` | Stretch: SSB noise figure at typical, greatest over 100 to 862 MHz | at most 3.5 dB | 4.323 dB | 4.323 dB | tt | missed, stretch | macro extraction |
+| `trim` | Noise figure at 500 MHz at the picked code, above the best of all 16 codes, 27 C and 1.8 V | at most 0.2 dB | 0.056 dB | 0.102 dB | ss_cold | met | macro extraction |
+| `trim_mismatch` | As trim, for each fixed-seed mismatch sample at the typical corner | at most 0.2 dB | 0.053 dB, mean of 20 samples | 0.080 dB | tt sample 18 | met | macro extraction |
+| `iip2` | IIP2, tones at 100 and 140 MHz, product at 240 MHz, worst mismatch sample at typical | at least 25 dBm | 47.24 dBm, mean of 20 samples | 40.40 dBm | tt sample 12 | met | macro extraction |
+| `iip3` | IIP3, tones at 400 and 440 MHz | at least -12 dBm | 1.310 dBm | 0.770 dBm | ff_cold | met | macro extraction |
+| `iip3_stretch` | Stretch: IIP3 at typical, tones at 400 and 440 MHz | at least -8 dBm | 1.310 dBm | 1.310 dBm | tt | met, stretch | macro extraction |
+| `power` | Supply power at the highest trim code, taken from a transient | at most 35 mW | 33.67 mW | 33.67 mW | tt | met | macro extraction |
+| `cm_stability` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 deg | 73.23 deg | 56.15 deg | ss_cold | met | macro extraction |
+| `function_tt` | Main function: gain of a 100 MHz tone after power-up from 0 V, typical corner alone | at least 12 dB | 18.32 dB | 18.32 dB | tt | met | macro extraction |
+| `function` | Main function: gain of a 100 MHz tone after power-up from 0 V, every corner | at least 12 dB | 18.32 dB | 16.46 dB | ff_hot | met | macro extraction |
+| `model` | Verilog-A model against transistors, gain at 500 MHz, greatest error over the 16 codes | at most 0.5 dB | 0.142 dB | 0.142 dB | ss_cold | met | model against the macro extraction |
 | `load:rl` | Differential resistance of the load | 1700 to 2700 ohm | 2235 ohm | 2599 ohm | ss_hot | met | extracted cell |
-| `cg_pair:rin` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | 80 to 120 ohm | 103.5 ohm | 80.28 ohm | ff_cold | met | extracted cell |
-| `cs_pair:gm` | Differential transconductance k gm2 from the pins to the outputs at 100 MHz, test low | at least 46 mS | 54.59 mS | 48.25 mS | ff_hot | met | extracted cell |
-| `mirror:ratio` | Mirror ratio at code 8, output over diode current, the worse of the two sides | 2.8 to 3.05 | 2.953 | 2.954 | ff_hot | met | extracted cell |
+| `cg_pair:rin` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | 80 to 120 ohm | 104.8 ohm | 81.46 ohm | ff_cold | met | extracted cell |
+| `cs_pair:gm` | Differential transconductance k gm2 from the pins to the outputs at 100 MHz, test low | at least 50 mS | 58.52 mS | 51.75 mS | ff_hot | met | extracted cell |
+| `mirror:ratio` | Mirror ratio at code 8, output over diode current, the worse of the two sides | 3.04 to 3.29 | 3.199 | 3.200 | ff_hot | met | extracted cell |
+| `cmfb:cm_offset` | Output CM from the diode level, loop closed, 0.4 and 1.2 mA excess per side, the worse | at most 25 mV | 10.56 mV | 22.08 mV | ff_hot | met | extracted cell |
+| `bias:i1` | CG current of each side set by vbsink and vbcg, drains held at 1.2 V | 1.81 to 1.92 mA | 1.906 mA | 1.912 mA | ss_hot | met | extracted cell |
+| `codina_lna:gain` | Differential voltage gain at 100 MHz and trim code 8, macro extracted flat | at least 12 dB | 18.19 dB | 16.17 dB | ff_hot | met | extracted macro, flat |
+| `codina_lna:area` | Area of the macro's outline | at most 250000 um2 |  | 242352 um2 | the bounding box of codina_lna | met | extracted macro, flat |
 
 Typical is the figure at tt, and for a row judged only on mismatch samples it is the mean of the samples. Worst is the figure nearest the limit, as signoff picks it.
 
 ### Unmet rows
 
-- `nf` is missed. Its worst figure is 5.369 dB at ff_hot, against at most 4.5 dB (tt 4.508, ss_cold 3.735, ss_hot 5.167, ff_cold 4.014, ff_hot 5.369 dB).
-- `nf_stretch`, a stretch row, is missed. Its worst figure is 4.508 dB at tt, against at most 3.5 dB.
+- `nf` is missed. Its worst figure is 5.176 dB at ff_hot, against at most 4.5 dB (tt 4.323, ss_cold 3.563, ss_hot 4.927, ff_cold 3.862, ff_hot 5.176 dB).
+- `nf_stretch`, a stretch row, is missed. Its worst figure is 4.323 dB at tt, against at most 3.5 dB.
 
 The noise figure row is open at the hot corners, and at tt by 0.01 dB at 862 MHz, and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
 
@@ -110,15 +117,15 @@ Outside the five corners, the crossings of the specification's ranges are run on
 
 ![Gain against frequency at the five corners](datasheet_gain.png)
 
-Differential voltage gain from the input pins to the loaded outputs, extracted core, from `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The legend gives the code that the tester picks at each corner, and the dashed line is the specification's limit.
+Differential voltage gain from the input pins to the loaded outputs, macro extraction, from `signoff sim signoff/codina.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The legend gives the code that the tester picks at each corner, and the dashed line is the specification's limit.
 
 ![S11 against frequency at the five corners](datasheet_s11.png)
 
-Input reflection against 100 ohm differential, extracted core, from the same ac run.
+Input reflection against 100 ohm differential, macro extraction, from the same ac run.
 
 ![Noise figure against frequency at the five corners](datasheet_nf.png)
 
-SSB noise figure from .noise with the source at 290 K, extracted core, from `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The bench sweeps 39 points from 100 to 862 MHz.
+SSB noise figure from .noise with the source at 290 K, macro extraction, from `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. The bench sweeps 39 points from 100 to 862 MHz.
 
 ## Production trim
 
@@ -132,23 +139,23 @@ Both gains are referred to the differential pin voltage, v(outp,outn)/v(inp,inn)
 
 The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, an Rin outside 20 to 1000 ohm, and a target more than half a step outside the measured span of ratios.
 
-The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the extracted core. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
+The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the macro extraction. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
 
 | Corner | Picked code | Best code | Code of least CG noise | NF excess at the pick | Excess at code 8 | Drift to the corner |
 |---|---|---|---|---|---|---|
-| tt | 11 | 15 | 10 | 0.049 dB | 0.098 dB | 0.000 dB |
-| ss_cold | 8 | 15 | 11 | 0.112 dB | 0.112 dB | -0.691 dB |
-| ss_hot | 8 | 15 | 11 | 0.112 dB | 0.112 dB | 0.589 dB |
-| ff_cold | 15 | 15 | 13 | 0.000 dB | 0.103 dB | -0.778 dB |
-| ff_hot | 15 | 15 | 13 | 0.000 dB | 0.103 dB | 0.671 dB |
+| tt | 10 | 15 | 9 | 0.056 dB | 0.087 dB | 0.000 dB |
+| ss_cold | 8 | 15 | 11 | 0.102 dB | 0.102 dB | -0.667 dB |
+| ss_hot | 8 | 15 | 11 | 0.102 dB | 0.102 dB | 0.570 dB |
+| ff_cold | 14 | 15 | 11 | 0.010 dB | 0.091 dB | -0.758 dB |
+| ff_hot | 14 | 15 | 11 | 0.010 dB | 0.091 dB | 0.656 dB |
 
-Over the 20 mismatch samples at tt the tester picks codes 9 to 14, and code 11 most often.
+Over the 20 mismatch samples at tt the tester picks codes 8 to 13, and code 10 most often.
 
 The picked code is not the code of least CG noise. The CG sink's output resistance shunts the input node, which moves the ratio rule away from the cancelling point, and the test switch leaves part of the CS path live while test is high (the trim bench prints that share as cs_leak). The trim row holds nonetheless, because the noise figure changes slowly with the code.
 
 ![Noise figure at 500 MHz against trim code at the five corners](datasheet_nf_code.png)
 
-Noise figure at 500 MHz against the code, extracted core, from `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. Solid lines are at each corner's own temperature and supply and dashed lines at 27 C and 1.8 V, where the trim row is judged. The rings mark the codes picked in `signoff run signoff/codina.toml`.
+Noise figure at 500 MHz against the code, macro extraction, from `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`. Solid lines are at each corner's own temperature and supply and dashed lines at 27 C and 1.8 V, where the trim row is judged. The rings mark the codes picked in `signoff run signoff/codina.toml`.
 
 ## Verilog-A model
 
@@ -171,17 +178,31 @@ The bench then runs the model and the transistor LNA in the board fixture at 500
 
 | Corner | g1, mS | k gm2, mS | N at code 8 | Diode-node pole, GHz | RL, ohm | Gain error at 500 MHz, dB | Worst code |
 |---|---|---|---|---|---|---|---|
-| tt | 18.77 | 54.80 | 2.576 | 1.469 | 2236 | 0.137 | 0 |
-| ss_cold | 18.41 | 60.97 | 2.670 | 1.632 | 2458 | 0.129 | 0 |
-| ss_hot | 16.67 | 52.56 | 2.644 | 1.269 | 2599 | 0.141 | 0 |
-| ff_cold | 24.14 | 69.22 | 2.459 | 1.807 | 1876 | 0.113 | 0 |
-| ff_hot | 16.56 | 49.01 | 2.440 | 1.502 | 1983 | 0.134 | 0 |
+| tt | 18.55 | 58.73 | 2.791 | 1.592 | 2236 | 0.142 | 0 |
+| ss_cold | 17.80 | 66.33 | 2.891 | 1.794 | 2458 | 0.142 | 0 |
+| ss_hot | 16.41 | 57.03 | 2.861 | 1.380 | 2599 | 0.141 | 0 |
+| ff_cold | 23.80 | 72.92 | 2.667 | 1.960 | 1876 | 0.118 | 2 |
+| ff_hot | 16.34 | 51.94 | 2.645 | 1.640 | 1983 | 0.130 | 0 |
 
 The model and the transistors sit in the same board fixture, so the gap is the model's own. N at code 8 is the mirror's current ratio at RF into an output held at a fixed level, below the DC ratio of the mirror's own row (2.95 at tt in the table above), because the output units' conductance draws current of its own when the output follows the diode node. g1 is the CG drain current over the pin voltage with the diode loading the drain. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
 
 ## Layout
 
-The four drawn cells are written in Magic Tcl by layout/core.tcl from the kit's device generators, and `make layout` writes one GDS a cell. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, which is in the table above.
+layout/core.tcl draws the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
+
+The macro is 594 x 408 um (242,352 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
+
+| Pin | Layer | Edge | Centre (um) |
+|---|---|---|---|
+| inp | metal3 | west | 4.5, 203.75 |
+| inn | metal3 | west | 4.5, 322.25 |
+| outp | metal3 | east | 589.0, 301.0 |
+| outn | metal3 | east | 589.0, 225.0 |
+| iref | metal3 | south | 206.7, 4.1 |
+| trim3, trim2, trim1, trim0 | metal2 | south | 122.0, 125.0, 128.0, 131.0 at 0.5 |
+| test | metal2 | south | 134.0, 0.5 |
+| vdd | metal5 | ring | 2 to 6 um inside each edge |
+| vss | metal4 | ring | 2 to 6 um inside each edge |
 
 | Cell | Matching |
 |---|---|
@@ -189,8 +210,12 @@ The four drawn cells are written in Magic Tcl by layout/core.tcl from the kit's 
 | cg_pair | p and n halves in mirror image |
 | cs_pair | p and n halves in mirror image, M2 and its cascode in one diffusion, Cc with its bottom plate on the CS gate |
 | mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units |
+| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis |
+| bias | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference on equal degenerations, the CS replica beside its cascode replica |
 
 The pictures show the drawn layouts as `make layout` writes them, rendered by `make pictures`.
+
+![macro layout](codina_lna.png)
 
 ![load layout](load.png)
 
@@ -199,3 +224,7 @@ The pictures show the drawn layouts as `make layout` writes them, rendered by `m
 ![cs_pair layout](cs_pair.png)
 
 ![mirror layout](mirror.png)
+
+![cmfb layout](cmfb.png)
+
+![bias layout](bias.png)
