@@ -39,6 +39,27 @@ proc finger_pitch {length} {
     return [expr {2 * $half + 0.29}]
 }
 
+# Source and drain strips of a generator's MOS, centred on the origin, up to metal2: the strips of
+# parity upper join a band along the top of the fingers and the others one along the bottom
+proc mos_bands {fingers pitch half band upper} {
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set last [expr {-$first}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first + $strip * $pitch}]
+        if {$strip % 2 == $upper} {
+            set y1 [expr {$half - $band}]
+            set y2 $half
+        } else {
+            set y1 [expr {-$half}]
+            set y2 [expr {-$half + $band}]
+        }
+        strap metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        strap via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    }
+    strap metal2 [expr {$first - 0.16}] [expr {$half - $band}] [expr {$last + 0.16}] $half
+    strap metal2 [expr {$first - 0.16}] [expr {-$half}] [expr {$last + 0.16}] [expr {-$half + $band}]
+}
+
 proc strap {layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     paint $layer
@@ -109,20 +130,7 @@ proc cg_pair_mos {cell width length fingers upper strap_height} {
     strap metal1 [expr {-$ring_x - 0.2}] [expr {-$row - 0.115}] [expr {-$ring_x + 0.2}] [expr {$row + 0.115}]
 
     # strips to straps
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set x [expr {$first + $strip * $pitch}]
-        if {$strip % 2 == $upper} {
-            set y1 [expr {$half - $strap_height}]
-            set y2 $half
-        } else {
-            set y1 [expr {-$half}]
-            set y2 [expr {-$half + $strap_height}]
-        }
-        strap metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
-        strap via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
-    }
-    strap metal2 [expr {$first - 0.16}] [expr {$half - $strap_height}] [expr {$last + 0.16}] $half
-    strap metal2 [expr {$first - 0.16}] [expr {-$half}] [expr {$last + 0.16}] [expr {-$half + $strap_height}]
+    mos_bands $fingers $pitch $half $strap_height $upper
     return [list $ring_x $ring_y $half $first $last]
 }
 
@@ -344,14 +352,13 @@ proc cs_pair_rg {width length} {
 }
 
 # COUPLING CAPACITOR
-# Equal units in columns; the generator ties each column's plates on metal4. Top plates meet on a
-# metal4 strap above the array, which is the input pin, and bottom plates on a metal3 strap below.
-proc cs_pair_cc {side units columns} {
-    if {$units % $columns} {
-        error "cs_pair: $units Cc units do not fill $columns columns"
-    }
-    load cs_pair_cc -silent
-    set rows [expr {$units / $columns}]
+
+# Equal MIM units in columns and rows; the generator ties each column's plates on metal4. Top
+# plates meet on a metal4 bar above the array, and bottom plates on metal3 across the row gaps
+# and under the bar, so that the top-plate links face the bottom plate and not the substrate.
+# Returns the half sizes of the bottom plates and the height of the bar's lower edge.
+proc mim_array {cell side columns rows} {
+    load $cell -silent
     device sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx $columns ny $rows]
     property FIXED_BBOX ""
     set pitch_x [expr {$side + 3.06}]
@@ -361,18 +368,15 @@ proc cs_pair_cc {side units columns} {
     set top [expr {$rows * $pitch_y / 2.0}]
 
     # top plates
+    # A lone unit's plate stops 1 um short of the row's pitch, where the stubs must still reach.
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x - 0.73}]
-        # A lone unit's plate stops 1 um short of the row's pitch, where the stubs must still reach.
         strap metal4 [expr {$x - $side / 2.0 + 0.195}] [expr {$top - 1.1}] [expr {$x + $side / 2.0 - 0.195}] [expr {$top + 0.6}]
     }
     set edge [expr {($columns - 1) * $pitch_x / 2.0 + 0.73 + $side / 2.0 - 0.195}]
     strap metal4 -$edge [expr {$top + 0.6}] [expr {$edge - 1.46}] [expr {$top + 1.6}]
 
     # bottom plates
-    # Each column's plates are joined on metal3 across the row gaps and under the pin strap, so that
-    # the top-plate links face the gate side and not the substrate.
-    strap metal3 -$plate_x [expr {-$plate_y - 1.0}] $plate_x [expr {-$plate_y}]
     strap metal3 -$plate_x $plate_y $plate_x [expr {$top + 1.7}]
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
@@ -381,6 +385,17 @@ proc cs_pair_cc {side units columns} {
             strap metal3 [expr {$x - $side / 2.0 - 0.93}] [expr {$y - 0.6}] [expr {$x + $side / 2.0 + 0.93}] [expr {$y + 0.6}]
         }
     }
+    return [list $plate_x $plate_y $top]
+}
+
+# Cc: the array's top bar is the input pin, and a second metal3 strap joins the bottom plates
+# under the array
+proc cs_pair_cc {side units columns} {
+    if {$units % $columns} {
+        error "cs_pair: $units Cc units do not fill $columns columns"
+    }
+    lassign [mim_array cs_pair_cc $side $columns [expr {$units / $columns}]] plate_x plate_y top
+    strap metal3 -$plate_x [expr {-$plate_y - 1.0}] $plate_x [expr {-$plate_y}]
     return [list $plate_x $plate_y $top]
 }
 
@@ -1079,20 +1094,7 @@ proc cmfb_mos {cell generator width length fingers upper band tie} {
     strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] [expr {-$ring_x + 0.2}] [expr {$half + 0.435}]
 
     # strips to bands
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set x [expr {$first + $strip * $pitch}]
-        if {$strip % 2 == $upper} {
-            set y1 [expr {$half - $band}]
-            set y2 $half
-        } else {
-            set y1 [expr {-$half}]
-            set y2 [expr {-$half + $band}]
-        }
-        strap metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
-        strap via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
-    }
-    strap metal2 [expr {$first - 0.16}] [expr {$half - $band}] [expr {$last + 0.16}] $half
-    strap metal2 [expr {$first - 0.16}] [expr {-$half}] [expr {$last + 0.16}] [expr {-$half + $band}]
+    mos_bands $fingers $pitch $half $band $upper
 
     # ring to the source band
     if {$tie} {
@@ -1364,20 +1366,7 @@ proc bias_mos {cell generator width length fingers upper} {
     mirror_via via1 -$ring_x 0
 
     # strips to straps
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set x [expr {$first + $strip * $pitch}]
-        if {$strip % 2 == $upper} {
-            set y1 [expr {$half - $strap_height}]
-            set y2 $half
-        } else {
-            set y1 -$half
-            set y2 [expr {-$half + $strap_height}]
-        }
-        strap metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
-        strap via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
-    }
-    strap metal2 [expr {$first - 0.16}] [expr {$half - $strap_height}] [expr {$last + 0.16}] $half
-    strap metal2 [expr {$first - 0.16}] -$half [expr {$last + 0.16}] [expr {-$half + $strap_height}]
+    mos_bands $fingers $pitch $half $strap_height $upper
     return [dict create ring_x $ring_x ring_y $ring_y half $half last $last strap $strap_height]
 }
 
@@ -1406,37 +1395,10 @@ proc bias_res {cell width length tied} {
     return [list $ring_x $ring_y [expr {$body + 1.075}]]
 }
 
-# Square MIM units in columns and rows. As in the cs_pair's Cc, the top plates meet on a metal4
-# bar above the array and the bottom plates on metal3 across the row gaps and under the bar.
-# Returns the half width of the bottom plates and the height of the top plates over the centre.
+# Square MIM units in columns and rows, as the cs_pair's Cc. Returns the half width of the bottom
+# plates and the height of the top plates over the centre.
 proc bias_cap {cell side columns rows} {
-    load $cell -silent
-    device sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx $columns ny $rows]
-    property FIXED_BBOX ""
-    set pitch_x [expr {$side + 3.06}]
-    set pitch_y [expr {$side + 1.6}]
-    set plate_x [expr {($columns * $pitch_x - 1.2) / 2.0}]
-    set plate_y [expr {($rows * $pitch_y - 1.2) / 2.0}]
-    set top [expr {$rows * $pitch_y / 2.0}]
-
-    # top plates
-    # A lone unit's plate stops 1 um short of the row's pitch, where the stubs must still reach.
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x - 0.73}]
-        strap metal4 [expr {$x - $side / 2.0 + 0.195}] [expr {$top - 1.1}] [expr {$x + $side / 2.0 - 0.195}] [expr {$top + 0.6}]
-    }
-    set edge [expr {($columns - 1) * $pitch_x / 2.0 + 0.73 + $side / 2.0 - 0.195}]
-    strap metal4 -$edge [expr {$top + 0.6}] [expr {$edge - 1.46}] [expr {$top + 1.6}]
-
-    # bottom plates
-    strap metal3 -$plate_x $plate_y $plate_x [expr {$top + 1.7}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
-        for {set row 1} {$row < $rows} {incr row} {
-            set y [expr {($row - $rows / 2.0) * $pitch_y}]
-            strap metal3 [expr {$x - $side / 2.0 - 0.93}] [expr {$y - 0.6}] [expr {$x + $side / 2.0 + 0.93}] [expr {$y + 0.6}]
-        }
-    }
+    lassign [mim_array $cell $side $columns $rows] plate_x plate_y top
     return [list $plate_x $top]
 }
 
