@@ -57,7 +57,7 @@ The table comes from `bash .ci/run` on a clean clone with an empty HOME (687 s o
 
 "Macro extraction" means that each of the six blocks is simulated on Magic's extraction of its own layout, with parallel fingers joined, and that the top level is the macro's hierarchical extraction, with the six instances under their schematic names and the routes as capacitors. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". Each run's cells.spice holds the six blocks as netlists "extracted by the project" (110 device instances and 813 parasitic capacitors in all), and each deck includes the top level from build/merged/codina_lna.spice.
 
-The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after six recorded attempts and is out of reach there; at ff_hot it is 4.97 dB at 100 MHz and 5.18 dB at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (35.1 deg at ss_cold) and the trim bit order fault by the model row (0.55 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md`, and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md`; both come from the previous release's core, before the macro was drawn, and say so.
+The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after six recorded attempts and is out of reach there; at ff_hot it is 4.97 dB at 100 MHz and 5.18 dB at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (35.1 deg at ss_cold) and the trim bit order fault by the model row (0.55 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md` (the blocks' schematics with the macro's extracted routes), and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md` (macro extraction). At the crossings the noise figure misses as at the hot corners (4.88 to 4.94 dB), and cg_pair's own Rin row gives 124.1 ohm against 120 ohm at ff with high resistors, where S11 still meets its limit with -8.35 dB.
 
 ## Layout
 
