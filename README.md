@@ -4,8 +4,6 @@ Codina is a differential, inductorless, noise-cancelling LNA hard macro for 48 t
 
 Each half has a common-gate (CG) device that sets the input match and a cascoded common-source (CS) device that senses the same input through a MIM coupling capacitor. The CG drain current enters a PMOS diode, and a mirror of ratio N copies it to the output, where it adds in phase with the CS drain current. The CG channel noise reaches the output through both paths with opposite signs and cancels when N equals k gm2 Rs, where k is the coupling divider at the CS gate. Process and mismatch move that point, so N is trimmed in production by four binary-weighted bits, N = (30 + code)/12. A common-mode loop around a differential-difference amplifier (DDA) sinks the mirror's excess current and holds the outputs at the level of the diode nodes.
 
-The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its LEF abstract for the tuner chip's floorplan. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from a hierarchical extraction of the drawn macro.
-
 The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0.28 V at tt) below its diode node through a 14 kohm resistor that carries 20 uA from a small sink, and a 10 pF MIM capacitor ties the two together at RF. The diode node rises by Vshift, and that voltage pays for the CG device's Vds and the sink's degeneration at the slow corners (doc/headroom.md).
 
 ```
@@ -22,6 +20,8 @@ The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0
 ```
 
 A behavioural model in Verilog-A (model/codina.va, one side at one trim code, and model/codina.spice, the macro with its pins) gives the gain, noise and second- and third-order distortion at each code. The model bench fits its parameters to block simulations at each corner and holds the model to the transistor LNA at 500 MHz at all 16 codes. The datasheet is doc/datasheet.md, and the long records that use the model are in doc/records.md.
+
+The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its LEF abstract for the tuner chip's floorplan. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from a hierarchical extraction of the drawn macro.
 
 ## Pins
 

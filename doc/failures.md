@@ -272,9 +272,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 ## Supply-current spikes during the ss_cold power-up
 
-- Failed: the ss_cold power-up of the function bench showed supply-current spikes of 5 to 12 mA every 2 to 3 ns from 0.835 to 0.91 us of the ramp (`signoff sim signoff/codina.toml function --corner ss_cold`, rerun to 1 us with every bias node saved).
+- Failed: the ss_cold power-up of the function bench showed supply-current spikes of 5 to 12 mA every 2 to 3 ns from 0.835 to 0.91 us of the ramp (`signoff sim signoff/codina.toml function --corner ss_cold` on the previous release's core, whose deck was then rerun by hand to 1 us with every bias node saved).
 - Cause: the reference pin had no path to ground until vbcg rose. The reference diode sits under the cascode whose gate is vbcg, and vbcg comes from the PMOS copies of the reference, so the bench's 100 uA charged iref to 12.7 V and the sinks' gate line vbsink to 11.8 V. Once vbcg reached about 0.57 V the cascode turned on and the reference relaxed between rb = 0 and 0.6 V with the spikes. The same deck with a 10 ps maximum step and reltol of 1e-4 gave spikes of up to 16.8 mA, and with trapezoidal integration 12.4 mA, so the relaxation belongs to the circuit, not to the integration.
-- Fix: a pfet (w=10 l=0.15) from iref to rb beside the cascode, gate on vbcg, gives the reference its path while vbcg is low and is off once vbcg stands about 0.2 V above iref. In the same deck the largest step of supply current between 0.8 and 0.95 us falls from 11.6 mA to 0.024 mA, and iref peaks at 1.97 V, where the bench's ideal current source still drives it above the ramping supply. A diode-connected nfet in the same place held iref to 1.54 V but carried current in steady state, and took the bias cell's I1 row to 1.79 mA at ff_cold (`signoff run signoff/bias.toml`).
+- Fix: a pfet (w=10 l=0.15) from iref to rb beside the cascode, gate on vbcg, gives the reference its path while vbcg is low and is off once vbcg stands about 0.2 V above iref. In the same deck the largest step of supply current between 0.8 and 0.95 us falls from 11.6 mA to 0.024 mA, and iref peaks at 1.97 V, where the bench's ideal current source still drives it above the ramping supply. On the macro extraction (`signoff sim signoff/codina.toml function --corner ss_cold`) the largest step between 0.78 and 0.95 us is 0.025 mA, and the function row gives 19.25 dB. A diode-connected nfet in the same place held iref to 1.54 V but carried current in steady state, and took the bias cell's I1 row to 1.79 mA at ff_cold (`signoff run signoff/bias.toml`).
 
 ## Load left out of the macro's hierarchy
 

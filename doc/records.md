@@ -2,21 +2,21 @@
 
 # Codina long records
 
-Every figure below comes from the Verilog-A model (model/codina.va, compiled by make model, in ngspice through OSDI), fitted at each corner by the model bench, except the transistor column of the check. The model bench fits its parameters to cg_pair, cs_pair, mirror and load extracted from the drawn layout and to cmfb and bias as schematics. A figure that misses the specification's limit is printed in bold with the word miss. The runs and fits are kept under build/records/model.
+Every figure below comes from the Verilog-A model (model/codina.va, compiled by make model, in ngspice through OSDI), fitted at each corner by the model bench, except the transistor column of the check. The model bench fits its parameters to the six blocks extracted from their drawn layouts, with the routes of the drawn macro. A figure that misses the specification's limit is printed in bold with the word miss. The runs and fits are kept under build/records/model.
 
 ## Fits
 
 | Corner | Fit | Model against transistors, gain at 500 MHz, worst of 16 codes |
 |---|---|---|
-| tt | `signoff sim signoff/extra/crossings.toml model --corner tt --samples 0` | 0.137 dB at code 0 |
-| ss_cold | `signoff sim signoff/extra/crossings.toml model --corner ss_cold --samples 0` | 0.129 dB at code 0 |
+| tt | `signoff sim signoff/extra/crossings.toml model --corner tt --samples 0` | 0.142 dB at code 0 |
+| ss_cold | `signoff sim signoff/extra/crossings.toml model --corner ss_cold --samples 0` | 0.142 dB at code 0 |
 | ss_hot | `signoff sim signoff/extra/crossings.toml model --corner ss_hot --samples 0` | 0.141 dB at code 0 |
-| ff_cold | `signoff sim signoff/extra/crossings.toml model --corner ff_cold --samples 0` | 0.113 dB at code 0 |
-| ff_hot | `signoff sim signoff/extra/crossings.toml model --corner ff_hot --samples 0` | 0.134 dB at code 0 |
-| tt_cold | `signoff sim signoff/extra/crossings.toml model --corner tt_cold --samples 0` | 0.132 dB at code 0 |
-| tt_hot | `signoff sim signoff/extra/crossings.toml model --corner tt_hot --samples 0` | 0.146 dB at code 0 |
+| ff_cold | `signoff sim signoff/extra/crossings.toml model --corner ff_cold --samples 0` | 0.118 dB at code 2 |
+| ff_hot | `signoff sim signoff/extra/crossings.toml model --corner ff_hot --samples 0` | 0.130 dB at code 0 |
+| tt_cold | `signoff sim signoff/extra/crossings.toml model --corner tt_cold --samples 0` | 0.143 dB at code 0 |
+| tt_hot | `signoff sim signoff/extra/crossings.toml model --corner tt_hot --samples 0` | 0.144 dB at code 0 |
 
-The mismatch fits come from `signoff sim signoff/extra/crossings.toml model --corner tt --samples 20`. At a mismatch sample each block deck of the model bench draws its own sample, so the fitted model and the transistor LNA of that run are two different instances, and their gain at 500 MHz differs by 0.032 to 0.647 dB over the 20 samples. The model row holds at the corners alone.
+The mismatch fits come from `signoff sim signoff/extra/crossings.toml model --corner tt --samples 20`. At a mismatch sample each block deck of the model bench draws its own sample, so the fitted model and the transistor LNA of that run are two different instances, and their gain at 500 MHz differs by 0.041 to 0.619 dB over the 20 samples. The model row holds at the corners alone.
 
 ## Gain against code
 
@@ -24,22 +24,22 @@ Differential gain from the input pins to the 200 ohm and 1 pF load, in dB, at 50
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
-| 0 | 15.72 / 13.72 | 16.68 / 14.61 | 15.46 / 13.19 | 17.10 / 15.50 | 14.07 / 12.29 | 16.96 / 15.05 | 15.05 / 12.99 |
-| 1 | 15.80 / 13.80 | 16.77 / 14.69 | 15.54 / 13.27 | 17.16 / 15.57 | 14.14 / 12.36 | 17.04 / 15.13 | 15.13 / 13.07 |
-| 2 | 15.88 / 13.88 | 16.85 / 14.77 | 15.63 / 13.35 | 17.23 / 15.64 | 14.20 / 12.43 | 17.12 / 15.21 | 15.21 / 13.15 |
-| 3 | 15.96 / 13.96 | 16.93 / 14.85 | 15.71 / 13.43 | 17.29 / 15.71 | 14.27 / 12.50 | 17.20 / 15.29 | 15.29 / 13.22 |
-| 4 | 16.03 / 14.04 | 17.01 / 14.93 | 15.79 / 13.50 | 17.36 / 15.78 | 14.33 / 12.57 | 17.28 / 15.37 | 15.36 / 13.30 |
-| 5 | 16.11 / 14.12 | 17.09 / 15.01 | 15.87 / 13.58 | 17.42 / 15.85 | 14.40 / 12.63 | 17.35 / 15.45 | 15.44 / 13.37 |
-| 6 | 16.18 / 14.19 | 17.17 / 15.09 | 15.95 / 13.66 | 17.48 / 15.91 | 14.46 / 12.70 | 17.43 / 15.53 | 15.51 / 13.44 |
-| 7 | 16.26 / 14.27 | 17.24 / 15.16 | 16.03 / 13.73 | 17.54 / 15.97 | 14.52 / 12.76 | 17.50 / 15.60 | 15.58 / 13.52 |
-| 8 | 16.33 / 14.34 | 17.32 / 15.24 | 16.10 / 13.81 | 17.60 / 16.04 | 14.58 / 12.83 | 17.58 / 15.68 | 15.65 / 13.59 |
-| 9 | 16.40 / 14.41 | 17.39 / 15.31 | 16.18 / 13.88 | 17.65 / 16.10 | 14.64 / 12.89 | 17.65 / 15.75 | 15.72 / 13.66 |
-| 10 | 16.47 / 14.48 | 17.47 / 15.39 | 16.25 / 13.95 | 17.71 / 16.16 | 14.70 / 12.95 | 17.72 / 15.82 | 15.79 / 13.73 |
-| 11 | 16.54 / 14.55 | 17.54 / 15.46 | 16.33 / 14.02 | 17.76 / 16.22 | 14.76 / 13.01 | 17.79 / 15.90 | 15.86 / 13.79 |
-| 12 | 16.61 / 14.62 | 17.61 / 15.53 | 16.40 / 14.10 | 17.82 / 16.28 | 14.81 / 13.07 | 17.86 / 15.97 | 15.93 / 13.86 |
-| 13 | 16.68 / 14.69 | 17.68 / 15.60 | 16.47 / 14.17 | 17.87 / 16.34 | 14.87 / 13.13 | 17.93 / 16.04 | 15.99 / 13.93 |
-| 14 | 16.75 / 14.76 | 17.75 / 15.67 | 16.54 / 14.23 | 17.93 / 16.40 | 14.92 / 13.19 | 17.99 / 16.10 | 16.06 / 13.99 |
-| 15 | 16.81 / 14.83 | 17.82 / 15.74 | 16.61 / 14.30 | 17.98 / 16.45 | 14.98 / 13.24 | 18.06 / 16.17 | 16.12 / 14.06 |
+| 0 | 16.22 / 14.18 | 17.20 / 15.08 | 16.02 / 13.70 | 17.51 / 15.87 | 14.51 / 12.69 | 17.45 / 15.49 | 15.56 / 13.45 |
+| 1 | 16.30 / 14.26 | 17.28 / 15.16 | 16.10 / 13.78 | 17.58 / 15.95 | 14.58 / 12.76 | 17.54 / 15.57 | 15.64 / 13.53 |
+| 2 | 16.38 / 14.35 | 17.36 / 15.24 | 16.18 / 13.86 | 17.65 / 16.02 | 14.64 / 12.83 | 17.62 / 15.66 | 15.71 / 13.61 |
+| 3 | 16.46 / 14.43 | 17.44 / 15.32 | 16.26 / 13.94 | 17.71 / 16.09 | 14.71 / 12.91 | 17.70 / 15.74 | 15.79 / 13.68 |
+| 4 | 16.54 / 14.50 | 17.52 / 15.40 | 16.34 / 14.01 | 17.77 / 16.16 | 14.78 / 12.97 | 17.77 / 15.82 | 15.87 / 13.76 |
+| 5 | 16.62 / 14.58 | 17.60 / 15.47 | 16.42 / 14.09 | 17.84 / 16.23 | 14.84 / 13.04 | 17.85 / 15.90 | 15.94 / 13.83 |
+| 6 | 16.69 / 14.66 | 17.67 / 15.55 | 16.50 / 14.17 | 17.90 / 16.29 | 14.90 / 13.11 | 17.93 / 15.98 | 16.01 / 13.91 |
+| 7 | 16.77 / 14.73 | 17.75 / 15.63 | 16.58 / 14.24 | 17.96 / 16.36 | 14.97 / 13.18 | 18.00 / 16.05 | 16.09 / 13.98 |
+| 8 | 16.84 / 14.81 | 17.82 / 15.70 | 16.65 / 14.32 | 18.02 / 16.42 | 15.03 / 13.24 | 18.07 / 16.13 | 16.16 / 14.05 |
+| 9 | 16.91 / 14.88 | 17.89 / 15.77 | 16.73 / 14.39 | 18.08 / 16.49 | 15.09 / 13.30 | 18.15 / 16.20 | 16.23 / 14.13 |
+| 10 | 16.98 / 14.95 | 17.96 / 15.85 | 16.80 / 14.46 | 18.13 / 16.55 | 15.15 / 13.37 | 18.22 / 16.28 | 16.30 / 14.20 |
+| 11 | 17.05 / 15.03 | 18.03 / 15.92 | 16.88 / 14.54 | 18.19 / 16.61 | 15.20 / 13.43 | 18.29 / 16.35 | 16.36 / 14.27 |
+| 12 | 17.12 / 15.10 | 18.10 / 15.99 | 16.95 / 14.61 | 18.25 / 16.67 | 15.26 / 13.49 | 18.35 / 16.42 | 16.43 / 14.33 |
+| 13 | 17.19 / 15.17 | 18.17 / 16.06 | 17.02 / 14.68 | 18.30 / 16.73 | 15.32 / 13.55 | 18.42 / 16.49 | 16.50 / 14.40 |
+| 14 | 17.25 / 15.23 | 18.24 / 16.13 | 17.09 / 14.75 | 18.35 / 16.79 | 15.37 / 13.61 | 18.49 / 16.56 | 16.56 / 14.47 |
+| 15 | 17.32 / 15.30 | 18.31 / 16.20 | 17.16 / 14.82 | 18.41 / 16.85 | 15.43 / 13.67 | 18.55 / 16.63 | 16.63 / 14.53 |
 
 ## Noise figure against code and temperature
 
@@ -47,22 +47,22 @@ SSB noise figure with the source at 290 K, tt process at 1.8 V, fitted at -40, 2
 
 | Code | -40 C (tt_cold) | 27 C (tt) | 85 C (tt_hot) |
 |---|---|---|---|
-| 0 | 4.24 / 3.88 / 4.24, 4.24 | 4.74 / 4.57 / 5.02, **5.02 miss** | 5.18 / 5.13 / 5.67, **5.67 miss** |
-| 1 | 4.19 / 3.84 / 4.20, 4.20 | 4.69 / 4.53 / 4.98, **4.98 miss** | 5.13 / 5.09 / 5.62, **5.62 miss** |
-| 2 | 4.14 / 3.80 / 4.16, 4.16 | 4.65 / 4.49 / 4.94, **4.94 miss** | 5.09 / 5.05 / 5.58, **5.58 miss** |
-| 3 | 4.09 / 3.77 / 4.12, 4.12 | 4.61 / 4.46 / 4.91, **4.91 miss** | 5.06 / 5.02 / 5.55, **5.55 miss** |
-| 4 | 4.04 / 3.73 / 4.08, 4.08 | 4.57 / 4.43 / 4.87, **4.87 miss** | 5.02 / 4.99 / 5.51, **5.51 miss** |
-| 5 | 4.00 / 3.70 / 4.05, 4.05 | 4.54 / 4.40 / 4.84, **4.84 miss** | 4.99 / 4.96 / 5.48, **5.48 miss** |
-| 6 | 3.96 / 3.67 / 4.02, 4.02 | 4.51 / 4.37 / 4.81, **4.81 miss** | 4.96 / 4.94 / 5.45, **5.45 miss** |
-| 7 | 3.92 / 3.65 / 3.99, 3.99 | 4.48 / 4.35 / 4.78, **4.78 miss** | 4.94 / 4.91 / 5.42, **5.42 miss** |
-| 8 | 3.89 / 3.62 / 3.96, 3.96 | 4.45 / 4.33 / 4.76, **4.76 miss** | 4.91 / 4.89 / 5.40, **5.40 miss** |
-| 9 | 3.86 / 3.60 / 3.93, 3.93 | 4.43 / 4.31 / 4.73, **4.73 miss** | 4.89 / 4.87 / 5.37, **5.37 miss** |
-| 10 | 3.83 / 3.57 / 3.91, 3.91 | 4.41 / 4.29 / 4.71, **4.71 miss** | 4.87 / 4.85 / 5.35, **5.35 miss** |
-| 11 | 3.80 / 3.55 / 3.89, 3.89 | 4.39 / 4.27 / 4.69, **4.69 miss** | 4.86 / 4.83 / 5.33, **5.33 miss** |
-| 12 | 3.77 / 3.54 / 3.87, 3.87 | 4.37 / 4.26 / 4.67, **4.67 miss** | 4.84 / 4.82 / 5.31, **5.31 miss** |
-| 13 | 3.75 / 3.52 / 3.85, 3.85 | 4.35 / 4.24 / 4.66, **4.66 miss** | 4.83 / 4.80 / 5.29, **5.29 miss** |
-| 14 | 3.73 / 3.50 / 3.83, 3.83 | 4.34 / 4.23 / 4.64, **4.64 miss** | 4.82 / 4.79 / 5.27, **5.27 miss** |
-| 15 | 3.71 / 3.49 / 3.81, 3.81 | 4.33 / 4.22 / 4.63, **4.63 miss** | 4.81 / 4.78 / 5.26, **5.26 miss** |
+| 0 | 4.06 / 3.70 / 4.04, 4.06 | 4.54 / 4.36 / 4.79, **4.79 miss** | 4.97 / 4.91 / 5.42, **5.42 miss** |
+| 1 | 4.00 / 3.66 / 4.00, 4.00 | 4.50 / 4.33 / 4.76, **4.76 miss** | 4.93 / 4.87 / 5.38, **5.38 miss** |
+| 2 | 3.95 / 3.63 / 3.96, 3.96 | 4.46 / 4.29 / 4.72, **4.72 miss** | 4.89 / 4.84 / 5.34, **5.34 miss** |
+| 3 | 3.91 / 3.59 / 3.92, 3.92 | 4.42 / 4.26 / 4.69, **4.69 miss** | 4.86 / 4.81 / 5.31, **5.31 miss** |
+| 4 | 3.86 / 3.56 / 3.89, 3.89 | 4.38 / 4.23 / 4.65, **4.65 miss** | 4.83 / 4.78 / 5.27, **5.27 miss** |
+| 5 | 3.82 / 3.53 / 3.86, 3.86 | 4.35 / 4.21 / 4.63, **4.63 miss** | 4.80 / 4.75 / 5.24, **5.24 miss** |
+| 6 | 3.78 / 3.50 / 3.83, 3.83 | 4.32 / 4.18 / 4.60, **4.60 miss** | 4.77 / 4.73 / 5.22, **5.22 miss** |
+| 7 | 3.75 / 3.48 / 3.80, 3.80 | 4.29 / 4.16 / 4.57, **4.57 miss** | 4.75 / 4.71 / 5.19, **5.19 miss** |
+| 8 | 3.72 / 3.45 / 3.78, 3.78 | 4.27 / 4.14 / 4.55, **4.55 miss** | 4.72 / 4.69 / 5.17, **5.17 miss** |
+| 9 | 3.69 / 3.43 / 3.75, 3.75 | 4.25 / 4.12 / 4.53, **4.53 miss** | 4.71 / 4.67 / 5.15, **5.15 miss** |
+| 10 | 3.66 / 3.41 / 3.73, 3.73 | 4.23 / 4.11 / 4.51, **4.51 miss** | 4.69 / 4.65 / 5.13, **5.13 miss** |
+| 11 | 3.63 / 3.39 / 3.71, 3.71 | 4.21 / 4.09 / 4.49, 4.49 | 4.67 / 4.64 / 5.11, **5.11 miss** |
+| 12 | 3.61 / 3.38 / 3.69, 3.69 | 4.20 / 4.08 / 4.48, 4.48 | 4.66 / 4.63 / 5.09, **5.09 miss** |
+| 13 | 3.59 / 3.36 / 3.68, 3.68 | 4.18 / 4.07 / 4.46, 4.46 | 4.65 / 4.62 / 5.08, **5.08 miss** |
+| 14 | 3.57 / 3.35 / 3.66, 3.66 | 4.17 / 4.06 / 4.45, 4.45 | 4.64 / 4.61 / 5.06, **5.06 miss** |
+| 15 | 3.55 / 3.34 / 3.65, 3.65 | 4.16 / 4.05 / 4.44, 4.44 | 4.63 / 4.60 / 5.05, **5.05 miss** |
 
 ## IIP3 across the band
 
@@ -70,14 +70,14 @@ Two tones at -30 dBm each from the 100 ohm source at code 8, worse of the two th
 
 | Tones, MHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 100 and 140 | 1.07 | 9.54 | 3.16 | -0.31 | 2.02 |
-| 200 and 240 | 1.18 | 9.10 | 3.24 | -0.21 | 2.16 |
-| 300 and 340 | 1.31 | 8.74 | 3.35 | -0.08 | 2.32 |
-| 400 and 440 | 1.47 | 8.52 | 3.47 | 0.07 | 2.49 |
-| 500 and 540 | 1.63 | 8.44 | 3.60 | 0.24 | 2.67 |
-| 600 and 640 | 1.81 | 8.45 | 3.72 | 0.42 | 2.85 |
-| 700 and 740 | 1.97 | 8.59 | 3.85 | 0.59 | 3.04 |
-| 800 and 840 | 2.12 | 8.71 | 3.99 | 0.77 | 3.21 |
+| 100 and 140 | 1.17 | 7.04 | 3.75 | -0.24 | 2.11 |
+| 200 and 240 | 1.28 | 7.63 | 3.84 | -0.14 | 2.25 |
+| 300 and 340 | 1.43 | 8.42 | 3.95 | 0.00 | 2.42 |
+| 400 and 440 | 1.60 | 9.26 | 4.08 | 0.17 | 2.60 |
+| 500 and 540 | 1.77 | 10.03 | 4.21 | 0.34 | 2.80 |
+| 600 and 640 | 1.95 | 10.54 | 4.36 | 0.54 | 3.00 |
+| 700 and 740 | 2.15 | 11.06 | 4.48 | 0.73 | 3.19 |
+| 800 and 840 | 2.31 | 11.26 | 4.65 | 0.92 | 3.38 |
 
 ## IIP2 across the band
 
@@ -85,11 +85,11 @@ Two tones at -30 dBm each at code 8, product at their sum, worst and best of the
 
 | Tones, MHz | Product, MHz | Worst | Best |
 |---|---|---|---|
-| 60 and 100 | 160 | 39.25 | 54.68 |
-| 100 and 140 | 240 | 38.76 | 56.36 |
-| 200 and 240 | 440 | 38.91 | 57.71 |
-| 300 and 340 | 640 | 39.75 | 57.63 |
-| 400 and 440 | 840 | 40.74 | 56.79 |
+| 60 and 100 | 160 | 42.27 | 55.93 |
+| 100 and 140 | 240 | 41.58 | 58.55 |
+| 200 and 240 | 440 | 41.86 | 77.75 |
+| 300 and 340 | 640 | 43.04 | 63.20 |
+| 400 and 440 | 840 | 44.40 | 63.61 |
 
 ## Check against the transistors
 
@@ -97,6 +97,6 @@ Gain and noise figure at tt and code 8, model against the transistor LNA on the 
 
 | Frequency | Gain, model | Gain, transistors | NF, model | NF, transistors |
 |---|---|---|---|---|
-| 100 MHz | 17.62 | 17.66 | 4.45 | 4.48 |
-| 500 MHz | 16.33 | 16.44 | 4.33 | 4.25 |
-| 862 MHz | 14.34 | 14.52 | 4.76 | 4.57 |
+| 100 MHz | 18.17 | 18.19 | 4.27 | 4.29 |
+| 500 MHz | 16.84 | 16.96 | 4.14 | 4.06 |
+| 862 MHz | 14.81 | 15.01 | 4.55 | 4.36 |
