@@ -36,7 +36,7 @@ The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its 
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone with an empty HOME (687 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
+The table comes from `bash .ci/run` on a clean clone with an empty HOME (622 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
