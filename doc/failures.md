@@ -281,3 +281,14 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Failed: the macro's hierarchical netlist had no load instance, so every bench simulated the LNA without its 2.2 kohm load while the macro's LVS, which reads the flat GDS, passed. The model row then missed at 0.62 dB at tt, with the transistor LNA 0.5 dB above the model at every code (`signoff sim signoff/codina.toml model --corner tt`).
 - Cause: ext2spice leaves out of a hierarchical netlist the cells that the kit's generators drew in the same Magic session, here the load and every resistor array. The same cells, read back from their saved .mag files in a new session, were written at once. The transistor deck of the model run gave 15.86 dB at code 0 with the previous top level's load and 16.36 dB with the extracted one.
 - Fix: layout/core.tcl extracts the macro in a second pass (EXTRACT in the environment) from the cells that the drawing pass saves under build/layout/mag, and tcl/netlist.tcl refuses a top level that lacks a schematic instance. The load's heads also come up to metal2 pads, on which the macro's straps land.
+
+## Layout slips in the cmfb and bias cells
+
+Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in the drawing before the cell was used.
+
+- cmfb, DRC: the M5 degeneration drawn at l = 0.5 um failed Magic's P+poly.1a rule (xhrpoly body under 0.35 um), because the kit's res_high_po_5p73 generator reaches 0.08 um into the body with its contacts. The resistor is l = 0.51 um in the drawing and the schematic, 100.7 ohm at tt in place of 100.2 ohm.
+- cmfb, LVS: the lower compensation unit was left off vcmfb, because the generator's top-plate metal4 stops about 1 um inside the array's edge, short of the tab. The tab now reaches into the plate.
+- bias, LVS: the right-hand dummy's drain riser missed the vdd rail, which stopped at the well edge, and left a floating net with one extra pfet. The rail runs past the riser.
+- bias, LVS: the lone 30 um unit of xcsh did not reach its metal4 bar, since the generator draws a lone unit's top plate 1 um short of the row's pitch. The top-plate stubs reach 1.1 um down in every MIM array.
+- bias, LVS: the first start-up device, an nfet drawn in the reference row, had its source on the iref track, so rb lost a device (`signoff run signoff/bias.toml`). It was replaced by the pfet of the power-up entry above, drawn at the east end of the PMOS row.
+

@@ -2,7 +2,7 @@
 
 Each CG half is a stack of six elements between the rails: the sink's degeneration, the sink, the CG device, the PMOS diode, the mirror's degeneration and the mirror's supply switch. The level shift in the mirror holds the diode's gate line Vshift below its drain, so the diode runs at Vsd = Vsg - Vshift and the diode node dp sits Vshift higher than it would with a plain diode. That voltage goes first to the CG device's Vds, which sets Rin and S11 at the slow corners, and then to the sink's degeneration, which sets the sink's share of the noise figure.
 
-The table gives the operating point at the two corners with the low supply and high resistors, at the code that the production tester picks there. The figures are printed by the ac bench (`signoff sim signoff/codina.toml ac --corner ss_cold`, and the same at ss_hot) on the extracted core (load, cg_pair, cs_pair and mirror extracted, cmfb and bias schematic). The elements sum to the 1.71 V supply within 0.1 mV.
+The table gives the operating point at the two corners with the low supply and high resistors, at the code that the production tester picks there. The figures are printed by the ac bench in the CI run (`bash .ci/run`, `signoff run signoff/codina.toml` at ss_cold and ss_hot) on the macro extraction, with Rin from the same bench at 48 MHz. The elements sum to the 1.71 V supply within 0.1 mV.
 
 | Element, from vss | ss_cold (-40 C), V | ss_hot (85 C), V |
 |---|---|---|
