@@ -184,7 +184,7 @@ The bench then runs the model and the transistor LNA in the board fixture at 500
 | ff_cold | 23.80 | 72.92 | 2.667 | 1.960 | 1876 | 0.118 | 2 |
 | ff_hot | 16.34 | 51.94 | 2.645 | 1.640 | 1983 | 0.130 | 0 |
 
-The model and the transistors sit in the same board fixture, so the gap is the model's own. N at code 8 is the mirror's current ratio at RF into an output held at a fixed level, below the DC ratio of the mirror's own row (2.95 at tt in the table above), because the output units' conductance draws current of its own when the output follows the diode node. g1 is the CG drain current over the pin voltage with the diode loading the drain. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
+The model and the transistors sit in the same board fixture, so the gap is the model's own. N at code 8 is the mirror's current ratio at RF into an output held at a fixed level, below the DC ratio of the mirror's own row (3.20 at tt in the table above), because the output units' conductance draws current of its own when the output follows the diode node. g1 is the CG drain current over the pin voltage with the diode loading the drain. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
 
 ## Layout
 
