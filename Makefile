@@ -27,8 +27,8 @@ all: extract model
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/*.gds
-	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	EXTRACT=1 $(MAGIC) layout/core.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
+	$(MAGIC) layout/draw.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	EXTRACT=1 $(MAGIC) layout/draw.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
 	@for cell in $(DRAWN) codina_lna; do test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; exit 1; }; done
 	@test -s build/layout/codina_lna.lef || { echo "no build/layout/codina_lna.lef"; exit 1; }
 

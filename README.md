@@ -61,7 +61,7 @@ The open rows are listed in `signoff/pending`, and the design failures behind th
 
 ## Layout
 
-`layout/core.tcl` draws the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate and no router. `make layout` writes one GDS a cell and the macro's LEF under `build/layout/`, then extracts the macro as a hierarchy in a second pass. Each block has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that block alone at the five corners, and `signoff/codina_lna.toml` does the same for the macro with the LEF check.
+The files under `layout/`, one a block (`load.tcl`, `cg_pair.tcl`, `cs_pair.tcl`, `mirror.tcl`, `cmfb.tcl`, `bias.tcl`) and one for the macro (`codina_lna.tcl`), with the shared drawing procedures in `helpers.tcl` and the driver `draw.tcl`, draw the six blocks in Magic from the kit's device generators and assemble the macro from them, with every route a strap at a stated coordinate and no router. `make layout` writes one GDS a cell and the macro's LEF under `build/layout/`, then extracts the macro as a hierarchy in a second pass. Each block has its own configuration, `signoff/CELL.toml`, which runs DRC, LVS, extraction and one row on that block alone at the five corners, and `signoff/codina_lna.toml` does the same for the macro with the LEF check.
 
 | Cell | Area | Row of its own configuration (worst in the CI run) | Matching |
 |---|---|---|---|
@@ -118,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 |---|---|
 | spice/ | one leaf block a file (cg_pair, cs_pair, mirror, load, cmfb, bias) and the top level codina_lna |
 | model/ | the Verilog-A model of one side (`codina.va`) and the macro built from two sides (`codina.spice`) |
-| layout/ | `core.tcl`, the Magic script that draws the blocks and the macro and extracts the macro, and `png.py`, which writes a layout PNG |
+| layout/ | one Magic script a block and one for the macro, the shared drawing procedures (`helpers.tcl`), the driver that draws every cell and extracts the macro (`draw.tcl`), and `png.py`, which writes a layout PNG |
 | bench/ | the board fixture, the production tester, one deck per bench, and `run.tcl`, which picks the trim code before each measurement |
 | tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units and the macro's top level (`netlist.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
 | tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -250,13 +250,13 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 - Failed: the macro's LVS read every res_high_po as res_generic_po, and its DRC found 213 rpm.1a faults (`signoff run signoff/codina_lna.toml`), while each cell passed on its own GDS.
 - Cause: Magic leaves out the layers made by bloat-all, here rpm (86/20), from a cell that it has already written to a GDS file in the same session. The cells are written one by one before the macro, so the macro's copy of every resistor cell lost its implant. A two-cell test showed the same: a parent written after its child lost the child's rpm.
-- Fix: before the macro is written, layout/core.tcl saves every cell under build/layout/mag and reads it back. Every cell of the macro's GDS then matches its own GDS layer by layer (klayout comparison of the two).
+- Fix: before the macro is written, layout/codina_lna.tcl saves every cell under build/layout/mag and reads it back. Every cell of the macro's GDS then matches its own GDS layer by layer (klayout comparison of the two).
 
 ## Route capacitance of the hierarchical extraction
 
 - Failed: the top cell of Magic's hierarchical netlist held -2.5 pF between vdd and vss and about -0.3 pF on nets inside the mirror, and the same placement with no route drawn still held -3.6 pF.
 - Cause: Magic's top cell carries corrections to the substrate capacitance of its instances' own hierarchical netlists. The simulated leaves come from their own flat extractions, which need no such correction.
-- Fix: layout/core.tcl extracts the macro and a bare copy of its placement, and tcl/netlist.tcl keeps the difference as the route capacitance (dp 17 fF, dn 17 fF, outp 24 fF, outn 36 fF on the macro as drawn). Capacitors from a route to a net inside a block have no node to reach in a leaf extracted on its own and are left out; they sum to about 43 fF, most of it over the mirror, and the netlist says so in a comment.
+- Fix: layout/codina_lna.tcl extracts the macro and a bare copy of its placement, and tcl/netlist.tcl keeps the difference as the route capacitance (dp 17 fF, dn 17 fF, outp 24 fF, outn 36 fF on the macro as drawn). Capacitors from a route to a net inside a block have no node to reach in a leaf extracted on its own and are left out; they sum to about 43 fF, most of it over the mirror, and the netlist says so in a comment.
 
 ## Diode nodes sensed across the axis
 
@@ -280,7 +280,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 - Failed: the macro's hierarchical netlist had no load instance, so every bench simulated the LNA without its 2.2 kohm load while the macro's LVS, which reads the flat GDS, passed. The model row then missed at 0.62 dB at tt, with the transistor LNA 0.5 dB above the model at every code (`signoff sim signoff/codina.toml model --corner tt`).
 - Cause: ext2spice leaves out of a hierarchical netlist the cells that the kit's generators drew in the same Magic session, here the load and every resistor array. The same cells, read back from their saved .mag files in a new session, were written at once. The transistor deck of the model run gave 15.86 dB at code 0 with the previous top level's load and 16.36 dB with the extracted one.
-- Fix: layout/core.tcl extracts the macro in a second pass (EXTRACT in the environment) from the cells that the drawing pass saves under build/layout/mag, and tcl/netlist.tcl refuses a top level that lacks a schematic instance. The load's heads also come up to metal2 pads, on which the macro's straps land.
+- Fix: layout/codina_lna.tcl extracts the macro in a second pass (EXTRACT in the environment) from the cells that the drawing pass saves under build/layout/mag, and tcl/netlist.tcl refuses a top level that lacks a schematic instance. The load's heads also come up to metal2 pads, on which the macro's straps land.
 
 ## Layout slips in the cmfb and bias cells
 
