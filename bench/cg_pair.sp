@@ -1,4 +1,5 @@
 * CG pair input resistance at 100 MHz, diode nodes loaded by the mirror at code 8
+.param mode=0
 .include $ROOT/spice/mirror.spice
 .include $ROOT/spice/bias.spice
 
@@ -21,7 +22,13 @@ rsigdc sign 0 1g
 
 * BLOCKS
 xdut inp inn dp dn vbcg vbsink 0 cg_pair
-xmir dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd 0 mirror
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xmir dp dn outp outn trim0 trim1 trim2 trim3 gain0 gain1 vbshift vdd 0 mirror
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 * CM LOOP

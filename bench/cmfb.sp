@@ -1,4 +1,5 @@
 * CM loop of the cmfb cell closed on its own, outputs fed with the mirror's excess current
+.param mode=0
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/load.spice
 .param excess=0.4m
@@ -25,9 +26,15 @@ rfeedn feed outn {rfeed}
 rmixer outp outn 200
 cmixp outp 0 1p
 cmixn outn 0 1p
-xload outp outn 0 load
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
 
-xdut outp outn dp dn vcmfb vcmfb vbtail vdd 0 cmfb
+xload outp outn gain0 gain1 vdd 0 load
+
+xdut outp outn dp dn vcmfb vcmfb vbtail gain0 gain1 vdd 0 cmfb
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 .control

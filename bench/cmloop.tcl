@@ -76,7 +76,7 @@ proc cmloop::deck {code header netlist top fixture sinks} {
     variable sweep
     set lines [list "* Codina common-mode loop at code $code" $header]
     lappend lines ".include \"$netlist\"" ".include \"$top\"" ".include \"$fixture\""
-    lappend lines ".param code=$code test=0 probe_volts=1 probe_amps=0" ".control"
+    lappend lines ".param code=$code test=0 mode=0 probe_volts=1 probe_amps=0" ".control"
 
     # The fixture's signal source carries ac 1; it is silenced so that the probe is the
     # only excitation, and again after each reset, which reloads it.

@@ -1,6 +1,6 @@
 * Macro gain at 100 MHz and trim code 8 in the board fixture
 .include fixture.sp
-.param code=8 test=0
+.param code=8 test=0 mode=0
 
 .control
 ac lin 1 100meg 100meg

@@ -1,4 +1,5 @@
 * CS pair transconductance and gate coupling at 100 MHz, outputs held where the next stage holds them
+.param mode=0
 .include $ROOT/spice/bias.spice
 .param test_level=0
 
@@ -23,7 +24,13 @@ rpinn inn 0 1g
 voutp outp 0 0.85
 voutn outn 0 0.85
 
-xdut inp inn outp outn vbcs vbcas test 0 cs_pair
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xdut inp inn outp outn vbcs vbcas test gain0 gain1 vdd 0 cs_pair
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 .control

@@ -1,4 +1,5 @@
 * Mirror ratio at trim code 8 with 1.9 mA into each diode node, outputs held at the diode-node voltage
+.param mode=0
 .include $ROOT/spice/bias.spice
 
 * SUPPLY, REFERENCE AND TRIM CODE 8
@@ -23,7 +24,13 @@ vsenseoutp outp heldp 0
 eheldn heldn 0 dp 0 1
 eheldp heldp 0 dn 0 1
 
-xdut dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd 0 mirror
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xdut dp dn outp outn trim0 trim1 trim2 trim3 gain0 gain1 vbshift vdd 0 mirror
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 .control

@@ -225,10 +225,10 @@ puts "supply_v = $vdd"
 set loop [list ".control" "pre_osdi $osdi" "foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" \
     "alterparam code=\$c" "reset" "ac lin 1 500meg 500meg" "let gain = db(v(outp,outn)/v(inp,inn))" \
     "echo gain_db_\$c = \$&gain" "end" ".endc"]
-set model_deck [join [list "* Codina model at 500 MHz, every code" ".temp $temp" ".param vdd=$vdd code=0 test=0" \
+set model_deck [join [list "* Codina model at 500 MHz, every code" ".temp $temp" ".param vdd=$vdd code=0 test=0 mode=0" \
     ".include \"[file join $root model codina.spice]\"" ".include \"$parameters\"" \
     ".include \"[file join $root bench fixture.sp]\"" {*}$loop ".end"] \n]
-set transistor_deck [join [list "* Codina LNA at 500 MHz, every code" $header ".include \"$netlist\"" ".param code=0 test=0" \
+set transistor_deck [join [list "* Codina LNA at 500 MHz, every code" $header ".include \"$netlist\"" ".param code=0 test=0 mode=0" \
     ".include \"[top_level $root]\"" ".include \"[file join $root bench fixture.sp]\"" \
     {*}[lreplace $loop 1 1] ".end"] \n]
 set model_log [simulate $dir model_va $model_deck]

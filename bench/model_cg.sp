@@ -1,4 +1,5 @@
 * CG pair into the mirror, its next stage: gm1, Rin, N(code), the diode-node pole, the
+.param mode=0
 * curvature of the CG path, and the noise of the CG devices, the sinks and the mirror
 .param code=8 rs_side=50 cshort=1f follow=1 held_p=0 held_n=0
 
@@ -38,7 +39,13 @@ idriven 0 dn dc 0 ac 0
 xcg inp inn cdp cdn vbcg vbsink 0 cg_pair
 vdp dp cdp 0
 vdn dn cdn 0
-xmir dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd 0 mirror
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xmir dp dn outp outn trim0 trim1 trim2 trim3 gain0 gain1 vbshift vdd 0 mirror
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 * NEXT STAGE

@@ -1,4 +1,5 @@
 * CS pair with its outputs held where the mirror and the CM loop hold them: k, k*gm2, the pin
+.param mode=0
 * and output admittances, the curvature of the CS path, and the noise at the outputs
 .param cshort=1f vout=0.85
 
@@ -25,7 +26,13 @@ rpinn inn 0 1g noisy=0
 
 * BLOCKS
 * vgate moves both CS gates at DC through their bias resistors
-xcs inp inn outp outn vbcsg vbcas test 0 cs_pair
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xcs inp inn outp outn vbcsg vbcas test gain0 gain1 vdd 0 cs_pair
 vgate vbcsg vbcs dc 0
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 

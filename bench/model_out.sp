@@ -1,4 +1,5 @@
 * Load and CM loop at the outputs, held at the diode-node voltage of the CG bench: RL and the
+.param mode=0
 * admittance that the load and the CM sinks add to each output
 .param vout=0.85
 
@@ -9,8 +10,14 @@ iref vdd iref 100u
 * BLOCKS
 * the DDA's diode inputs sit at the outputs' level, so its output settles where its load mirror
 * balances, near where the loop holds it in the LNA
-xload outp outn 0 load
-xcm cmp cmn vdiode vdiode vcmfb vcmfb vbtail vdd 0 cmfb
+* GAIN MODE
+vgain0 gaindrv0 0 {vdd*(mode-2*floor(mode/2))}
+vgain1 gaindrv1 0 {vdd*floor(mode/2)}
+rgain0 gaindrv0 gain0 1k
+rgain1 gaindrv1 gain1 1k
+
+xload outp outn gain0 gain1 vdd 0 load
+xcm cmp cmn vdiode vdiode vcmfb vcmfb vbtail gain0 gain1 vdd 0 cmfb
 vdiode vdiode 0 {vout}
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 

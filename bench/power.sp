@@ -3,7 +3,7 @@
 .include fixture.sp
 .include ../build/merged/codina_lna.spice
 
-.param code=15 test=0
+.param code=15 test=0 mode=0
 
 .control
 * SUPPLY RAMP

@@ -40,7 +40,7 @@ set tester_check [value $log sample_check]
 # MEASUREMENT RUN
 # The sample check is taken at 27 C and 1.8 V, before the corner's own conditions are set.
 # A reset restores the header's .temp, so option temp always follows it.
-set setup [list ".param code=$code test=0" ".control" "alterparam vdd=1.8" "reset" "option temp=27" "op"]
+set setup [list ".param code=$code test=0 mode=0" ".control" "alterparam vdd=1.8" "reset" "option temp=27" "op"]
 lappend setup "let sample_check = v(xlna.xcg.sp)" "print sample_check"
 lappend setup "alterparam vdd=$corner_vdd" "reset" "option temp=$corner_temp" ".endc"
 set body "[join $setup \n]\n[slurp [file join $root bench $bench.sp]]"

@@ -1,6 +1,6 @@
 * Production tester at 27 C and 1.8 V: Gt and Gc at 100 MHz for every code, Rin at code 8
 
-.param code=8 test=0
+.param code=8 test=0 mode=0
 
 .control
 op

@@ -56,7 +56,7 @@ proc fit {corner samples} {
 proc model_deck {name title body} {
     global root work osdi fitted
     lassign [dict get $fitted $name] - - temperature supply
-    set lines [list "* $title" ".temp $temperature" ".param vdd=$supply code=0 test=0" \
+    set lines [list "* $title" ".temp $temperature" ".param vdd=$supply code=0 test=0 mode=0" \
         ".include \"[file join $root model codina.spice]\"" ".include \"[file join $work fits $name.spice]\"" \
         ".include \"[file join $root bench fixture.sp]\"" ".control" "pre_osdi $osdi" $body ".endc" ".end"]
     return "[join $lines \n]\n"
@@ -169,7 +169,7 @@ foreach frequency {100 500 862} {
 }
 set header [slurp [file join $work fits tt.header.spice]]
 set check_deck [join [list "* Codina LNA gain and noise at code $code" $header \
-    ".include \"[file join $work fits tt.cells.spice]\"" ".param code=$code test=0" \
+    ".include \"[file join $work fits tt.cells.spice]\"" ".param code=$code test=0 mode=0" \
     ".include \"[spice::top_level $root]\"" ".include \"[file join $root bench fixture.sp]\"" \
     ".control" {*}$check_lines ".endc" ".end"] \n]
 set check [simulate [file join $work runs] transistor_check $check_deck]

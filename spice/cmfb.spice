@@ -1,5 +1,5 @@
 * Output common-mode loop, DDA sensing outputs against the diode nodes
-.subckt cmfb outp outn dp dn vcmfb vcmgate vbtail vdd vss
+.subckt cmfb outp outn dp dn vcmfb vcmgate vbtail gain0 gain1 vdd vss
 
 * INPUT PAIRS
 * each pair sits in its own well tied to its tail, which saves the body effect where the tail has little headroom

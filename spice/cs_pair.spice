@@ -1,5 +1,5 @@
 * Cascoded CS pair, AC-coupled, with test switches
-.subckt cs_pair inp inn outp outn vbcs vbcas test vss
+.subckt cs_pair inp inn outp outn vbcs vbcas test gain0 gain1 vdd vss
 
 * COUPLING
 * 40 pF in 32 drawn units raises k to 0.95, bottom plate on the CS gate side

@@ -1,5 +1,5 @@
 * PMOS diode-and-mirror array, 4-bit trim of N = (30 + code)/12
-.subckt mirror dp dn outp outn trim0 trim1 trim2 trim3 vbshift vdd vss
+.subckt mirror dp dn outp outn trim0 trim1 trim2 trim3 gain0 gain1 vbshift vdd vss
 
 * TRIM INVERTERS
 * a switch conducts when its gate is low, so each bit drives it through an inverter
