@@ -83,49 +83,8 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 
 - Failed: after the level shift, NF is 5.34 dB at ff_hot and 5.14 dB at ss_hot on the extracted core, at 862 MHz in both cases, and 4.49 dB at tt (`signoff sim signoff/codina.toml noise --corner CORNER`).
 - Cause: every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors cut every degeneration drop. The CS channel noise is held near gamma/(k N) by the cancelling condition N = k gm2 Rs, so only k, N and gamma move it, and the pin capacitance limits all three. The per-device split is in doc/noise_breakdown.md.
-- Attempts, each a hand-run .noise and AC of the whole schematic in the fixture at code 10 (decks not kept), from a start of 5.46 dB at ff_hot (862 MHz), 5.03 dB at ss_hot and 4.54 dB at tt, with S11 at ss_cold -8.31 dB:
-  1. k through Cc of 40 pF in place of 20 pF (k 0.90 to 0.95): ff_hot 5.35 dB, ss_hot 4.95 dB, tt 4.45 dB, but S11 at ss_cold -8.09 dB.
-  2. Lower gamma through an M2 of L = 0.18 um at the same width: ff_hot 5.55 dB, ss_hot 5.23 dB, tt 4.67 dB, S11 at ss_cold -7.89 dB. L = 0.22 um was worse again. The gate area grows faster than gamma falls.
-  3. A larger shift (13 kohm, 0.26 V at tt) spent on 25% more sink degeneration, with the pin capacitance returned by an M2 of 950 um, a sink of 266 um and a 400 um test switch: ff_hot 5.16 dB, ss_hot 4.84 dB, tt 4.45 dB with the tester's codes (`signoff sim`, schematic), S11 at ss_cold -9.47 dB.
-  4. Twice the mirror degeneration (1 kohm) with a 15 kohm shift: ff_hot 5.09 dB, ss_hot 4.77 dB, tt 4.33 dB, but S11 at ss_cold -8.79 dB, since the CG device lost 25 mV of Vds. Narrower mirror units (6 um) with an 18 kohm shift gave ff_hot 5.25 dB.
-- Kept: attempt 3. Extraction then added the diode-node capacitance of the next entry, which brought ff_hot to 5.34 dB. The nf row stays open in signoff/pending with that figure.
-- Attempt 6, N and gm2 raised together with the spare power: the mirror has 12 diode units a side in place of 13, so N = (30 + code)/12 is 8.3% higher at every code, and M2 and its cascode are 1030 and 650 um in place of 950 and 600 um, at the same 10 um fingers. Two diode slots of each side became dummies and an edge slot took a diode, so the diode centroid stays exact. Two further sizes were needed. The CS replica in bias is 27.3 um in place of 27 um, so I2 rises 7% and the excess at code 0 keeps 10% of I2 at ff_hot. The shift is 14 kohm (30.2 um) in place of 13 kohm, because the diode units take about 25 mV more of Vsd, degeneration and switch drop at 158 uA, and the CG device loses it first.
-- The figures come from `make extract` and `signoff sim signoff/codina.toml BENCH --corner CORNER --samples 0`, on the top level with the estimated wire loads (cg_pair, cs_pair, mirror and load extracted, cmfb and bias schematic), before and after in the same flow. NF is at the picked code. The excess against I2 is inferred from the excess at codes 0 and 15 of the cmloop bench, whose difference is 15 units of I1/12 (I1/13 before) with the ratio as drawn.
-
-| Figure | Before | After |
-|---|---|---|
-| NF at 862 MHz, ff_hot, ss_hot, tt | 5.31, 5.09, 4.46 dB | 5.16, 4.94, 4.33 dB |
-| NF at 100 MHz, ff_hot, ss_hot, tt | 5.14, 4.76, 4.41 dB | 4.96, 4.57, 4.25 dB |
-| Picked code at ff_hot, ss_hot, tt | 15, 8, 11 | 15, 8, 10 |
-| S11 at ss_cold, the worst corner | -8.60 dB | -8.15 dB |
-| Power at tt, code 15 | 31.74 mW | 33.67 mW |
-| Excess at code 0, tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.56, 0.86, 0.67, 0.42, 0.36 mA | 0.65, 0.96, 0.76, 0.48, 0.42 mA |
-| Excess against I2 at ff_hot, the least | 9.9% | 10.8% |
-| CM phase margin, least (ss_cold, code 0) | 55.5 deg | 55.9 deg |
-| Trim NF excess, worst (ss_cold and ss_hot) | 0.107 dB | 0.100 dB |
-| Diode-node pole at tt, ss_cold, ss_hot, ff_cold, ff_hot | 1.38, 1.49, 1.17, 1.73, 1.45 GHz | 1.33, 1.45, 1.12, 1.67, 1.40 GHz |
-| CG Vds at ss_cold | 0.194 V | 0.187 V |
-
-- Variants tried first, each with `ac` at ss_cold and `noise` at the three corners in the same flow:
-  1. The 13 kohm shift and the 27 um replica: ff_hot 5.15 dB, ss_hot 4.93 dB, tt 4.32 dB, but S11 at ss_cold -7.89 dB, and the excess at ff_hot 9.9% of I2. The CG Vds at ss_cold fell to 0.171 V.
-  2. M2 at 950 um with a 25.2 um replica and the 13 kohm shift: S11 at ss_cold -8.13 dB, ff_hot 5.20 dB. The input capacitance at 862 MHz rose almost as much as with 1030 um, so most of the S11 loss came from the stack, not from M2's gate.
-  3. M2 at 990 um (cascode 630 um) with a 26.3 um replica: S11 at ss_cold -8.01 dB with the 13 kohm shift and -8.27 dB with 14 kohm, where NF is 5.17 dB at ff_hot, 4.97 dB at ss_hot and 4.34 dB at tt.
-- Kept: attempt 6 with 1030 um and 14 kohm. ff_hot stays 0.66 dB over the limit, so the nf row remains out of reach. S11 at ss_cold keeps 0.15 dB, about 0.07 pF per side, which the macro's input routes must leave; variant 3 is the fallback, at 0.12 dB more S11 margin for 0.01 to 0.03 dB of NF. The diode-node pole fell by about 4% at every corner, and the figures above include it.
-- Attempt 5 is the wiring of the mirror's diode node and gate line, in the entry on the diode-node pole below. Attempt 7 is 150 ohm under M5 in place of 100 ohm (res_high_po 5.73 x 1.36 um), on top of attempts 5 and 6.
-- On the drawn macro the three attempts were measured one after another, each with `make extract` and `signoff sim signoff/codina.toml BENCH --corner CORNER` (noise at ff_hot, ss_hot and tt, ac at ss_cold, power at tt, cmloop at every corner), all six blocks extracted and the routes from the macro's hierarchical extraction:
-
-| Figure | Attempt 5 | Attempts 5 and 6 | Attempts 5, 6 and 7 |
-|---|---|---|---|
-| NF at 862 MHz, ff_hot, ss_hot, tt | 5.32, 5.08, 4.45 dB | 5.18, 4.93, 4.32 dB | 5.12, 4.89, 4.29 dB |
-| NF at 100 MHz, ff_hot, ss_hot, tt | 5.15, 4.75, 4.41 dB | 4.97, 4.57, 4.25 dB | 4.93, 4.54, 4.22 dB |
-| S11 at ss_cold | -8.62 dB | -8.17 dB | -8.17 dB |
-| Power at tt, code 15 | 31.7 mW | 33.7 mW | 33.5 mW |
-| CM phase margin at ss_cold | 55.8 deg | 56.2 deg | 61.3 deg |
-| Diode-node pole at ss_cold | 1.48 GHz | 1.44 GHz | 1.44 GHz |
-
-- Attempt 7 missed the cmfb's own row: the output common mode sat 27.9 mV from the diode level at ff_cold against 25 mV (`signoff run signoff/cmfb.toml`), because M5 needs more gate drive over the larger degeneration and the DDA's finite gain turns that into offset. It gave 0.06 dB at ff_hot.
-- A first set of these figures was taken while the macro's extracted top level still lacked the load (the entry on the load left out of the hierarchy below). They were 0.01 to 0.02 dB lower and are not kept.
-- Kept: attempts 5 and 6. The nf row stays out of reach at the hot corners with the figure of the CI run, and the 4.5 dB limit is met at tt.
+- Attempts: seven, one record a file under doc/attempts/nf/ (1.md to 7.md), each with what was changed, its runs, NF at ff_hot, ss_hot and tt, S11 at ss_cold and power at tt where it was taken. Attempts 3, 5 and 6 are kept, and the 40 pF Cc of attempt 1 stands in the design since attempt 3.
+- Result: the locked nf row carries out_of_reach with those records. ff_hot stays about 0.7 dB over the limit on the macro's extraction, and the limit is met at tt. The row stays printed as unmet in signoff/pending with the figure of the last CI run.
 
 ## Diode-node pole after extraction
 
