@@ -11,17 +11,19 @@ PLOT_PYTHON ?= python3
 .PHONY: all layout extract model pictures unit signoff test noise-breakdown crossings records datasheet clean
 
 # MAIN JOB
-# every bench at one corner, one table; a missed row is reported, not fatal
-all: extract model
-	@rm -f build/table.md
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/codina.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).txt 2>&1; \
-		head -n 1 build/$$bench.$(CORNER).txt; \
-		if [ ! -f build/table.md ]; then head -n 2 build/signoff/codina.sim.$$bench/spec/table.md > build/table.md; fi; \
-		tail -n +3 build/signoff/codina.sim.$$bench/spec/table.md >> build/table.md; \
-	done
+# every bench at one corner, one table; a missed row is reported, not fatal. Each bench is a
+# job of its own, so make -j8 runs them side by side and prints each line as its bench ends.
+BENCH_LOGS := $(BENCHES:%=build/bench/%.$(CORNER).txt)
+
+all: $(BENCH_LOGS)
+	@head -n 2 build/signoff/codina.sim.$(firstword $(BENCHES))/spec/table.md > build/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/codina.sim.$$bench/spec/table.md >> build/table.md; done
 	@echo
 	@cat build/table.md
+
+$(BENCH_LOGS): build/bench/%.$(CORNER).txt: extract model
+	@mkdir -p build/bench
+	@signoff sim signoff/codina.toml $* --corner $(CORNER) --samples 0 > $@ 2>&1; head -n 1 $@
 
 # LAYOUT
 layout:
@@ -59,10 +61,16 @@ pictures: layout
 unit:
 	tclsh tests/all.tcl
 
-signoff: extract model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# every configuration runs, and the run fails at the end if any failed
+SIGNOFF_ALL = failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; false; fi
 
-test: unit signoff
+signoff: extract model
+	@$(SIGNOFF_ALL)
+
+# the LEF test reads the macro's LEF, so the layout is drawn before the unit tests
+test: extract model
+	@status=0; tclsh tests/all.tcl || status=1; $(SIGNOFF_ALL) || status=1; exit $$status
 
 # RECORDS OUTSIDE CI
 noise-breakdown: extract

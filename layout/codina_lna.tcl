@@ -70,12 +70,26 @@ proc name_net {net layer x y} {
     label $net c $layer
 }
 
+# Direction and use of each port, which the LEF carries to the chip's place and route; every
+# port not named here is a static CMOS input
+set port_kinds {
+    vdd {inout power} vss {inout ground}
+    inp {input analog} inn {input analog} iref {input analog}
+    outp {output analog} outn {output analog}
+}
+
 # A port of the macro on its edge
 proc edge_port {net layer x1 y1 x2 y2 index} {
     strap $layer $x1 $y1 $x2 $y2
     area $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
+    set kind {input signal}
+    if {[dict exists $::port_kinds $net]} {
+        set kind [dict get $::port_kinds $net]
+    }
+    port $net class [lindex $kind 0]
+    port $net use [lindex $kind 1]
 }
 
 # Bias channel tracks between the mirror and the bias cell: vss on metal4, the rest on metal3.
