@@ -7,6 +7,8 @@ CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PLOT_PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all layout extract model pictures unit signoff test noise-breakdown crossings records datasheet clean
 
@@ -44,7 +46,8 @@ extract: layout
 		tclsh tcl/netlist.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 	tclsh tcl/netlist.tcl build/layout/hierarchy/codina_lna.spice build/merged/codina_lna.spice codina_lna \
-		build/layout/hierarchy/codina_lna_bare.spice spice/codina_lna.spice $(foreach cell,$(DRAWN),spice/$(cell).spice)
+		build/layout/hierarchy/codina_lna_flat.spice $(subst $(space),$(comma),$(foreach cell,$(DRAWN),$(cell)=build/merged/$(cell).spice)) \
+		spice/codina_lna.spice $(foreach cell,$(DRAWN),spice/$(cell).spice)
 	@grep '^\* left out' build/merged/codina_lna.spice
 
 # VERILOG-A MODEL

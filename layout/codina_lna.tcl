@@ -157,15 +157,6 @@ proc draw_codina_lna {} {
         dict set ::boxes $id [macro_use $cell $orientation $x $y $id]
     }
 
-    # the same uses with no route, which the extraction needs beside the macro
-    load codina_lna_bare -silent
-    foreach {cell orientation x y id} $placement {
-        box 0 0 0 0
-        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-        identify $id
-    }
-    load codina_lna -silent
-
     # channel A and B tracks
     set vss_a 260.0          ;# vss spine, metal4
     set ground_a 263.0       ;# the CG pair's vss up to metal4
@@ -407,10 +398,11 @@ proc refresh_cells {} {
     load codina_lna -silent
 }
 
-# The macro as a hierarchy, one .subckt a cell, with the routes as capacitors of the top cell,
-# beside its bare placement. This runs as a second pass (EXTRACT in the environment) on the
-# cells that the drawing pass saved under build/layout/mag, because ext2spice leaves out the
-# cells that the kit's generators drew in the same session, the load among them.
+# The macro as a hierarchy, one .subckt a cell, whose top cell gives the instances' nets, and
+# the same macro flattened, whose capacitors give the routes. This runs as a second pass
+# (EXTRACT in the environment) on the cells that the drawing pass saved under build/layout/mag,
+# because ext2spice leaves out the cells that the kit's generators drew in the same session,
+# the load among them.
 proc extract_codina_lna {} {
     global output_dir
     set folder [file join $output_dir hierarchy]
@@ -418,11 +410,14 @@ proc extract_codina_lna {} {
     file mkdir $folder
     cd $folder
     addpath [file join $output_dir mag]
-    foreach cell {codina_lna codina_lna_bare} {
+    load codina_lna -silent
+    flatten codina_lna_flat
+    foreach {cell hierarchy} {codina_lna on codina_lna_flat off} {
         load $cell -silent
         select top cell
         extract all
-        ext2spice hierarchy on
+        ext2spice hierarchy $hierarchy
+        ext2spice subcircuit top on
         ext2spice cthresh 0
         ext2spice format ngspice
         ext2spice -o $cell.spice

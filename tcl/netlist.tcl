@@ -204,15 +204,30 @@ proc netlist::Nodes {definitions fields} {
     return $map
 }
 
-# Capacitors of a top cell as a dict of "a b" (in sorted order) to farads. A node named USE/NET
-# is looked up among the ports of USE in uses, a dict of each instance's port map, and becomes
-# the net that the port reaches; one that is no port stays as it is.
-proc netlist::Capacitors {lines uses} {
+# Adds value to the number under key in the dict held by the caller's variable
+proc netlist::Add {variable key value} {
+    upvar 1 $variable numbers
+    if {![dict exists $numbers $key]} {
+        dict set numbers $key 0.0
+    }
+    dict set numbers $key [expr {[dict get $numbers $key] + $value}]
+}
+
+# Capacitors of a cell's lines as a dict of sorted node pairs to farads, each node passed
+# through map (a dict, nodes not in it kept), the substrate taken as vss. Instances are skipped,
+# and any other element but a tie of a floating net is an error.
+proc netlist::Capacitors {lines map where} {
     set capacitors [dict create]
     foreach fields $lines {
         set name [lindex $fields 0]
         switch -- [string index $name 0] {
             x {}
+            r {
+                # signoff ties each floating net of a flat extraction to ground through 1e15 ohm
+                if {[Value [lindex $fields 3] "$name value"] < 1e12} {
+                    error "netlist: $where holds a resistor: [join $fields]"
+                }
+            }
             c {
                 lassign $fields - a b value
                 set farads [Value $value "$name value"]
@@ -220,42 +235,34 @@ proc netlist::Capacitors {lines uses} {
                 foreach node [list $a $b] {
                     if {$node eq "vsubs"} {
                         set node vss
-                    } elseif {[regexp {^([^/]+)/(.+)$} $node -> use inner]
-                            && [dict exists $uses x$use] && [dict exists $uses x$use $inner]} {
-                        set node [dict get $uses x$use $inner]
+                    }
+                    if {[dict exists $map $node]} {
+                        set node [dict get $map $node]
                     }
                     lappend pair $node
                 }
                 if {[lindex $pair 0] eq [lindex $pair 1]} {
                     continue
                 }
-                set key [lsort $pair]
-                if {![dict exists $capacitors $key]} {
-                    dict set capacitors $key 0.0
-                }
-                dict set capacitors $key [expr {[dict get $capacitors $key] + $farads}]
+                Add capacitors [lsort $pair] $farads
             }
             default {
-                error "netlist: the top cell holds an element other than an instance or a capacitor: [join $fields]"
+                error "netlist: $where holds an element other than an instance or a capacitor: [join $fields]"
             }
         }
     }
     return $capacitors
 }
 
-# Magic's hierarchical netlist of the macro turned into the top level that the benches include:
-# the top cell's ports and each instance's nodes in the schematic's order, and the capacitors
-# that the routes add. Magic's top cell also holds corrections to the substrate capacitance of
-# its instances' own netlists, which it writes even with no route drawn. The leaves here come
-# from their own flat extractions, which need no such correction, so the capacitors of the bare
-# placement (its cell TOP_bare holds the same instances at the same places, with no route) are
-# taken off. A net inside an instance (USE/NET) has no node to reach in a leaf extracted on its
-# own, so capacitors to such nets are left out and their sum is given in a comment line.
-# schematic is a dict of each cell's name to its port list, the top cell's included.
-proc netlist::top {text bare top schematic} {
+# The macro's top level: the instances as Magic's hierarchical extraction connects them, in the
+# schematic's port order, and the routes as capacitors. Magic's hierarchical top cell loses part
+# of the routes' substrate capacitance, so the routes are taken from the flat extraction of the
+# whole macro less every capacitor of the leaf netlists that the benches simulate, mapped onto
+# the top cell's nets. A route's capacitance to a net inside a block has no node in the top
+# cell and goes to vss; a residue below zero is left out and summed in the last comment.
+proc netlist::top {text flat top schematic leaves} {
     set top [string tolower $top]
     set definitions [Definitions $text]
-    set bare_definitions [Definitions $bare]
     if {![dict exists $definitions $top]} {
         error "netlist: no .subckt $top"
     }
@@ -264,16 +271,20 @@ proc netlist::top {text bare top schematic} {
     if {[lsort $ports] ne [lsort $wanted]} {
         error "netlist: $top has ports \"$ports\" in the layout and \"$wanted\" in the schematic"
     }
-    if {![dict exists $bare_definitions ${top}_bare]} {
-        error "netlist: no .subckt ${top}_bare in the bare placement"
+    set flat_definitions [Definitions $flat]
+    if {![dict exists $flat_definitions ${top}_flat]} {
+        error "netlist: no .subckt ${top}_flat in the flat extraction"
     }
-    set bare_lines [lindex [dict get $bare_definitions ${top}_bare] 1]
+    set flat_lines [lindex [dict get $flat_definitions ${top}_flat] 1]
 
     # instances
-    set out [list "* $top, extracted by Magic as a hierarchy, routes as capacitors" [join [concat .subckt $top $wanted] " "]]
+    set out [list "* $top, instances from Magic's hierarchical extraction, routes as capacitors" [join [concat .subckt $top $wanted] " "]]
     set uses [dict create]
     foreach fields $lines {
         set name [lindex $fields 0]
+        if {[string index $name 0] ni {x c}} {
+            error "netlist: the top cell holds an element other than an instance or a capacitor: [join $fields]"
+        }
         if {[string index $name 0] ne "x"} {
             continue
         }
@@ -282,7 +293,7 @@ proc netlist::top {text bare top schematic} {
             error "netlist: $name is an instance of $cell, which is no schematic cell"
         }
         set nodes [Nodes $definitions $fields]
-        dict set uses $name $nodes
+        dict set uses $name [list $cell $nodes]
         set line [list $name]
         foreach port [string tolower [dict get $schematic $cell]] {
             if {![dict exists $nodes $port] || [string first / [dict get $nodes $port]] >= 0} {
@@ -295,30 +306,98 @@ proc netlist::top {text bare top schematic} {
     if {![dict size $uses]} {
         error "netlist: $top holds no instance"
     }
-    set instanced [lmap fields $lines {expr {[string index [lindex $fields 0] 0] eq "x" ? [lindex $fields end] : [continue]}}]
+    set instanced [lmap {name use} $uses {lindex $use 0}]
     foreach cell [lsort [dict keys $schematic]] {
         if {$cell ne $top && $cell ni $instanced} {
             error "netlist: $top holds no instance of $cell"
         }
     }
 
-    # routes: the top cell's capacitors less the bare placement's
-    set capacitors [Capacitors $lines $uses]
-    dict for {pair farads} [Capacitors $bare_lines $uses] {
-        if {![dict exists $capacitors $pair]} {
-            dict set capacitors $pair 0.0
+    # nets of the top cell, each of which the flat extraction must name
+    set nets [dict create vss {}]
+    foreach port $wanted {
+        dict set nets $port {}
+    }
+    dict for {name use} $uses {
+        lassign $use cell map
+        foreach port [string tolower [dict get $schematic $cell]] {
+            dict set nets [dict get $map $port] {}
         }
-        dict set capacitors $pair [expr {[dict get $capacitors $pair] - $farads}]
+    }
+    set flat_nodes [dict create]
+    foreach fields $flat_lines {
+        foreach node [lrange $fields 1 end] {
+            dict set flat_nodes $node {}
+        }
+    }
+    foreach net [dict keys $nets] {
+        if {![dict exists $flat_nodes $net]} {
+            error "netlist: net $net of $top has no name in the flat extraction"
+        }
+    }
+
+    # flat less leaves
+    set routes [dict create]
+    set inner [dict create]
+    set parts [list [list [Capacitors $flat_lines {} "the flat extraction"] 1.0]]
+    dict for {name use} $uses {
+        lassign $use cell map
+        if {![dict exists $leaves $cell]} {
+            error "netlist: no leaf netlist of $cell"
+        }
+        set leaf [Definitions [dict get $leaves $cell]]
+        if {![dict exists $leaf $cell]} {
+            error "netlist: the leaf netlist of $cell has no .subckt $cell"
+        }
+        lassign [dict get $leaf $cell] leaf_ports leaf_lines
+        set leaf_map [dict create]
+        foreach port $leaf_ports {
+            if {![dict exists $map $port]} {
+                error "netlist: port $port of the leaf $cell is no port of $name"
+            }
+            dict set leaf_map $port [dict get $map $port]
+        }
+        # a leaf's inner node keeps a name of its own instance, so it never meets a top net
+        foreach fields $leaf_lines {
+            if {[string index [lindex $fields 0] 0] ne "c"} {
+                continue
+            }
+            foreach node [lrange $fields 1 2] {
+                if {![dict exists $leaf_map $node] && $node ne "vsubs"} {
+                    dict set leaf_map $node $name/$node
+                }
+            }
+        }
+        lappend parts [list [Capacitors $leaf_lines $leaf_map "the leaf $cell"] -1.0]
+    }
+    foreach part $parts {
+        lassign $part capacitors sign
+        dict for {pair farads} $capacitors {
+            lassign $pair a b
+            set farads [expr {$sign * $farads}]
+            if {[dict exists $nets $a] && [dict exists $nets $b]} {
+                Add routes $pair $farads
+            } elseif {[dict exists $nets $a] || [dict exists $nets $b]} {
+                set net [expr {[dict exists $nets $a] ? $a : $b}]
+                Add inner $net $farads
+            }
+        }
+    }
+    dict for {net farads} $inner {
+        if {$net ne "vss"} {
+            set pair [lsort [list $net vss]]
+            Add routes $pair $farads
+        }
     }
     set dropped 0
     set dropped_farads 0.0
     set index 0
-    foreach pair [lsort [dict keys $capacitors]] {
-        set farads [dict get $capacitors $pair]
-        if {abs($farads) < 1e-21} {
+    foreach pair [lsort [dict keys $routes]] {
+        set farads [dict get $routes $pair]
+        if {abs($farads) < 1e-19} {
             continue
         }
-        if {[string first / $pair] >= 0} {
+        if {$farads < 0} {
             incr dropped
             set dropped_farads [expr {$dropped_farads + $farads}]
             continue
@@ -326,8 +405,41 @@ proc netlist::top {text bare top schematic} {
         lappend out "Croute$index $pair [format %.6g $farads]"
         incr index
     }
-    lappend out "* left out: $dropped capacitors to nets inside instances, [format %.4g [expr {$dropped_farads * 1e15}]] fF in all" ".ends $top"
+    lappend out "* left out: $dropped negative residues, [format %.4g [expr {$dropped_farads * 1e15}]] fF in all" ".ends $top"
     return "[join $out \n]\n"
+}
+
+# Capacitance of a net of the macro's top level, its routes and every leaf's capacitors that
+# reach it through an instance, in farads
+proc netlist::net_capacitance {text top leaves net} {
+    set definitions [Definitions $text]
+    if {![dict exists $definitions $top]} {
+        error "netlist: no .subckt $top"
+    }
+    lassign [dict get $definitions $top] ports lines
+    set total 0.0
+    foreach fields $lines {
+        set cell [lindex $fields end]
+        if {[string index [lindex $fields 0] 0] eq "x"} {
+            if {![dict exists $leaves $cell]} {
+                error "netlist: no leaf netlist of $cell"
+            }
+            lassign [dict get [Definitions [dict get $leaves $cell]] $cell] leaf_ports leaf_lines
+            set map [dict create]
+            foreach port $leaf_ports node [lrange $fields 1 end-1] {
+                dict set map $port $node
+            }
+            set capacitors [Capacitors $leaf_lines $map "the leaf $cell"]
+        } else {
+            set capacitors [Capacitors [list $fields] {} "the top cell"]
+        }
+        dict for {pair farads} $capacitors {
+            if {$net in $pair} {
+                set total [expr {$total + $farads}]
+            }
+        }
+    }
+    return $total
 }
 
 # Port lists of every .subckt in the given SPICE files, as a dict.
@@ -345,19 +457,27 @@ proc netlist::schematic_ports {paths} {
 }
 
 # Run as a script: tclsh netlist.tcl INPUT OUTPUT merges a leaf's units, and
-# tclsh netlist.tcl INPUT OUTPUT TOP BARE SCHEMATIC... writes the top level of a hierarchy.
+# tclsh netlist.tcl HIERARCHY OUTPUT TOP FLAT LEAVES SCHEMATIC... writes the macro's top level,
+# with LEAVES a list of CELL=PATH of the netlists that the benches simulate.
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    lassign $argv input output top bare
+    lassign $argv input output top flat leaf_list
     set channel [open $input r]
     set text [read $channel]
     close $channel
     if {$top eq ""} {
         set result [netlist::merge $text]
     } else {
-        set channel [open $bare r]
-        set bare_text [read $channel]
+        set channel [open $flat r]
+        set flat_text [read $channel]
         close $channel
-        set result [netlist::top $text $bare_text $top [netlist::schematic_ports [lrange $argv 4 end]]]
+        set leaves [dict create]
+        foreach entry [split $leaf_list ,] {
+            lassign [split $entry =] cell path
+            set channel [open $path r]
+            dict set leaves [string tolower $cell] [read $channel]
+            close $channel
+        }
+        set result [netlist::top $text $flat_text $top [netlist::schematic_ports [lrange $argv 5 end]] $leaves]
     }
     set channel [open $output w]
     puts -nonewline $channel $result

@@ -217,6 +217,30 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Fig
 - Cause: Magic's top cell carries corrections to the substrate capacitance of its instances' own hierarchical netlists. The simulated leaves come from their own flat extractions, which need no such correction.
 - Fix: layout/codina_lna.tcl extracts the macro and a bare copy of its placement, and tcl/netlist.tcl keeps the difference as the route capacitance (dp 17 fF, dn 17 fF, outp 24 fF, outn 36 fF on the macro as drawn). Capacitors from a route to a net inside a block have no node to reach in a leaf extracted on its own and are left out; they sum to about 43 fF, most of it over the mirror, and the netlist says so in a comment.
 
+## Route capacitance short of the flat extraction
+
+- Failed: the hierarchical netlist that every locked row runs on held less capacitance than Magic's flat extraction of the same macro, summed over each net's capacitors: inp 1,959 against 1,988 fF, outp 433 against 467 fF, dp 688 against 706 fF, and it held a negative capacitor (`Croute34 inp vss -4.63e-15`). A net's capacitance can't fall when metal is added.
+- Cause: almost all of the gap was in each net's capacitance to vss. On inp the leaves and routes gave 15.7 fF to vss against 41.0 fF in the flat extraction, on outp 17.9 against 44.6 fF and on vbshift 132 against 147 fF. Magic's hierarchical top cell carries the routes' substrate capacitance together with its corrections of the instances' substrate capacitance under them, and subtracting the bare placement gives back only the corrections that appear without routes. A further 36 fF of route capacitance to nets inside the blocks had no node in the top cell and was left out.
+- Fix: the second Magic pass also extracts the macro flattened, and tcl/netlist.tcl takes the routes as the flat extraction's capacitors less every capacitor of the leaf netlists that the benches simulate, mapped onto the top cell's nets. A route's capacitance to a net inside a block goes to vss. The bare placement is gone. The top cell's instances still come from the hierarchical extraction, so a wiring slip of the macro reaches the benches. tests/netlist.test holds the converter to a known answer and the built macro to its flat extraction within 1% or 3 fF on every RF and bias net, with no negative capacitor.
+- The figures below are the macro of the fourth release, before the gain modes (`make extract`, then each net's capacitors summed over build/merged/codina_lna.spice and the leaves it instantiates, against `signoff extract signoff/codina_lna.toml codina_lna`). The project's flattened extraction agrees with signoff's within 0.5 fF on these nets.
+
+| Net | Before, fF | After, fF | Flat, fF |
+|---|---|---|---|
+| inp | 1,958.7 | 1,988.0 | 1,988.3 |
+| inn | 1,968.9 | 1,987.7 | 1,988.0 |
+| outp | 433.4 | 467.3 | 467.4 |
+| outn | 467.5 | 492.9 | 493.0 |
+| dp | 688.0 | 706.1 | 706.1 |
+| dn | 698.9 | 717.8 | 717.8 |
+| vbcg | 588.8 | 591.7 | 591.8 |
+| vbsink | 318.4 | 323.2 | 323.3 |
+| vbshift | 165.4 | 180.4 | 180.4 |
+| vbcs | 642.8 | 650.4 | 650.3 |
+| vbcas | 671.7 | 682.7 | 682.7 |
+| vbtail | 152.6 | 153.2 | 152.7 |
+| vcmfb | 264.1 | 264.3 | 263.9 |
+| iref | 70.1 | 70.1 | 70.1 |
+
 ## Diode nodes sensed across the axis
 
 - Failed: with the cmfb's dp pin on its north side, the macro first wired the diode node dn to it and dp to its dn pin, which keeps the common mode that the DDA senses. The diode-node pole fell from 1.365 to 1.264 GHz at tt (`signoff sim signoff/codina.toml ac --corner tt`, with and without the exchange in the top level).
