@@ -32,6 +32,11 @@ let gain_min = vecmin(gain)
 let s11_max = vecmax(s11)
 echo figure gain_min_db = $&gain_min
 echo figure s11_max_db = $&s11_max
+meas ac gain_100mhz_db find gain at=100e6
+let gain_862mhz_db = gain[length(gain) - 1]
+echo figure gain_100mhz_db = $&gain_100mhz_db
+echo figure gain_862mhz_db = $&gain_862mhz_db
+set band_plot = $curplot
 * the curves for the datasheet
 set wr_singlescale
 wrdata ac_band.txt gain s11
@@ -66,4 +71,31 @@ let pole_level = path_db[0] - 3
 meas ac diode_pole when path_db=pole_level fall=1
 let diode_pole_ghz = diode_pole / 1e9
 echo figure diode_pole_ghz = $&diode_pole_ghz
+
+* GAIN MODES
+* Each step is the gain of mode 1 or 2 less mode 0's at the same frequency, and its figure is the
+* point of the band farthest from the step's target, with its sign.
+foreach mode 1 2
+  alterparam mode=$mode
+  reset
+  ac dec 40 48meg 862meg
+  let gain_mode = db(v(outp,outn)/v(inp,inn))
+  let step = gain_mode - {$band_plot}.gain
+  let zin_mode = v(inp,inn)/(-i(vsig))
+  let s11_mode = vecmax(db((zin_mode-100)/(zin_mode+100)))
+  let target = -6 * $mode
+  let step_high = vecmax(step)
+  let step_low = vecmin(step)
+  if step_high - target ge target - step_low
+    let step_worst = step_high
+  else
+    let step_worst = step_low
+  end
+  meas ac gain_mode_100 find gain_mode at=100e6
+  let gain_mode_862 = gain_mode[length(gain_mode) - 1]
+  echo figure step{$mode}_db = $&step_worst
+  echo figure s11_mode{$mode}_max_db = $&s11_mode
+  echo figure gain_mode{$mode}_100mhz_db = $&gain_mode_100
+  echo figure gain_mode{$mode}_862mhz_db = $&gain_mode_862
+end
 .endc

@@ -4,6 +4,7 @@ source [file join $root tcl spice.tcl]
 
 namespace eval cmloop {
     variable codes {0 15}
+    variable modes {0 1 2}
     variable sweep "dec 40 1 20e9"
     variable probe_net vcmgate
 }
@@ -72,11 +73,11 @@ proc cmloop::open_loop {text ports} {
 # DECK AND RUN
 
 # sinks holds, for p and n, the instance names of that side's M5 in the cmfb subcircuit.
-proc cmloop::deck {code header netlist top fixture sinks} {
+proc cmloop::deck {code mode header netlist top fixture sinks} {
     variable sweep
-    set lines [list "* Codina common-mode loop at code $code" $header]
+    set lines [list "* Codina common-mode loop at code $code in mode $mode" $header]
     lappend lines ".include \"$netlist\"" ".include \"$top\"" ".include \"$fixture\""
-    lappend lines ".param code=$code test=0 mode=0 probe_volts=1 probe_amps=0" ".control"
+    lappend lines ".param code=$code test=0 mode=$mode probe_volts=1 probe_amps=0" ".control"
 
     # The fixture's signal source carries ac 1; it is silenced so that the probe is the
     # only excitation, and again after each reset, which reloads it.
@@ -93,11 +94,11 @@ proc cmloop::deck {code header netlist top fixture sinks} {
 
     lappend lines "set wr_singlescale"
     lappend lines "ac $sweep" "let driver_volts = v(xlna.vcmfb)" "let probe_current = -i(v.xlna.vprobe)"
-    lappend lines "wrdata cmloop_code${code}_voltage.data real(driver_volts) imag(driver_volts) real(probe_current) imag(probe_current)"
+    lappend lines "wrdata cmloop_mode${mode}_code${code}_voltage.data real(driver_volts) imag(driver_volts) real(probe_current) imag(probe_current)"
 
     lappend lines "alterparam probe_volts=0" "alterparam probe_amps=1" "reset" "alter vsig acmag = 0"
     lappend lines "ac $sweep" "let driver_volts = v(xlna.vcmfb)" "let probe_current = -i(v.xlna.vprobe)"
-    lappend lines "wrdata cmloop_code${code}_current.data real(driver_volts) imag(driver_volts) real(probe_current) imag(probe_current)"
+    lappend lines "wrdata cmloop_mode${mode}_code${code}_current.data real(driver_volts) imag(driver_volts) real(probe_current) imag(probe_current)"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -241,6 +242,7 @@ proc cmloop::margin {freqs gains} {
 
 proc cmloop::main {root} {
     variable codes
+    variable modes
     set dir [spice::environment SIGNOFF_DIR]
     set header [spice::slurp [spice::environment SIGNOFF_HEADER]]
     set netlist [spice::environment SIGNOFF_NETLIST]
@@ -253,24 +255,29 @@ proc cmloop::main {root} {
     spice::spit $top [open_loop [spice::slurp [spice::top_level $root]] $ports]
     set fixture [file join $root bench fixture.sp]
 
-    set margins {}
-    foreach code $codes {
-        foreach run {voltage current} {
-            file delete [file join $dir cmloop_code${code}_$run.data]
-        }
-        set log [spice::simulate $dir cmloop_code$code [deck $code $header $netlist $top $fixture $sinks]]
-        set excess [expr {min([spice::value $log sink_p_current], [spice::value $log sink_n_current])}]
-        set voltage_run [read_injection [file join $dir cmloop_code${code}_voltage.data]]
-        set current_run [read_injection [file join $dir cmloop_code${code}_current.data]]
-        set result [margin {*}[loop_gain $voltage_run $current_run]]
-        lappend margins [dict get $result margin_deg]
+    # mode 0 keeps the figure names of the locked row
+    foreach mode $modes {
+        set tag [expr {$mode == 0 ? "" : "mode${mode}_"}]
+        set margins {}
+        foreach code $codes {
+            set name mode${mode}_code$code
+            foreach run {voltage current} {
+                file delete [file join $dir cmloop_${name}_$run.data]
+            }
+            set log [spice::simulate $dir cmloop_$name [deck $code $mode $header $netlist $top $fixture $sinks]]
+            set excess [expr {min([spice::value $log sink_p_current], [spice::value $log sink_n_current])}]
+            set voltage_run [read_injection [file join $dir cmloop_${name}_voltage.data]]
+            set current_run [read_injection [file join $dir cmloop_${name}_current.data]]
+            set result [margin {*}[loop_gain $voltage_run $current_run]]
+            lappend margins [dict get $result margin_deg]
 
-        puts "excess_code${code}_ma = [format %.4g [expr {$excess * 1e3}]]"
-        puts "loop_gain_dc_code${code}_db = [format %.4g [dict get $result dc_gain_db]]"
-        puts "unity_gain_code${code}_mhz = [format %.4g [expr {[dict get $result unity_hz] * 1e-6}]]"
-        puts "phase_margin_code${code}_deg = [format %.4g [dict get $result margin_deg]]"
+            puts "excess_${tag}code${code}_ma = [format %.4g [expr {$excess * 1e3}]]"
+            puts "loop_gain_dc_${tag}code${code}_db = [format %.4g [dict get $result dc_gain_db]]"
+            puts "unity_gain_${tag}code${code}_mhz = [format %.4g [expr {[dict get $result unity_hz] * 1e-6}]]"
+            puts "phase_margin_${tag}code${code}_deg = [format %.4g [dict get $result margin_deg]]"
+        }
+        puts "phase_margin_${tag}deg = [format %.4g [tcl::mathfunc::min {*}$margins]]"
     }
-    puts "phase_margin_deg = [format %.4g [tcl::mathfunc::min {*}$margins]]"
 }
 
 # Sourced by a test, the file only defines its procedures.

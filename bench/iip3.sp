@@ -12,6 +12,9 @@ let depth = 2*tone_peak
 * ngspice's AM source is VO + (VMO + VMA sin(2 pi FM t)) sin(2 pi FC t). With VO and VMO at zero it is
 * exactly two tones at FC - FM and FC + FM, each of peak VMA/2, from the fixture's single vsig.
 alter @vsig[am] = [ 0 0 $&depth $&offset $&carrier 0 ]
+set tone_depth = $&depth
+set tone_offset = $&offset
+set tone_carrier = $&carrier
 
 * WINDOW
 * The tones shift the CS gates, which return to their bias through 11.5 kohm and 40 pF (0.46 us),
@@ -30,6 +33,16 @@ tran 50p $window_stop 0 50p
 * the first row is the quiet operating point, before the tones start
 set wr_singlescale
 wrdata iip3_output.txt v(outp,outn) v(xlna.vcmfb)
+
+* GAIN MODES
+* reset drops the altered source, so each mode sets its tones again
+foreach mode 1 2
+  alterparam mode=$mode
+  reset
+  alter @vsig[am] = [ 0 0 $tone_depth $tone_offset $tone_carrier 0 ]
+  tran 50p $window_stop 0 50p
+  wrdata iip3_output_mode{$mode}.txt v(outp,outn) v(xlna.vcmfb)
+end
 
 * tones and window for iip3.tcl
 echo tone_low = $tone_low

@@ -42,6 +42,16 @@ echo cm_sink_a = $&excess_p
 ac lin 1 1meg 1meg
 let rl = real(1/(-i(voutp)))
 echo rl_ohm = $&rl
+* the load's mode branches; the CM sinks carry no differential current
+foreach mode 1 2
+  alterparam mode=$mode
+  reset
+  ac lin 1 1meg 1meg
+  let rl_mode = real(1/(-i(voutp)))
+  echo rl_mode{$mode}_ohm = $&rl_mode
+end
+alterparam mode=0
+reset
 ac lin 1 500meg 500meg
 * the differential drive leaves each side's capacitance to the substrate in its own current
 let cl = imag(-i(voutp)/v(outp))/(2*pi*500e6)

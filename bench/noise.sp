@@ -5,4 +5,13 @@
 noise v(outp,outn) vsig lin 39 100meg 862meg
 setplot previous
 wrdata noise_input.txt inoise_spectrum
+
+* GAIN MODES
+foreach mode 1 2
+  alterparam mode=$mode
+  reset
+  noise v(outp,outn) vsig lin 39 100meg 862meg
+  setplot previous
+  wrdata noise_input_mode{$mode}.txt inoise_spectrum
+end
 .endc

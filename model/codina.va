@@ -6,6 +6,7 @@ module codina_side(in, out, vss);
     electrical in, out, vss, d, g;
 
     (*type="instance"*) parameter integer code = 8 from [0:15];   // trim code, trim3 the MSB
+    (*type="instance"*) parameter integer mode = 0 from [0:3];    // gain mode, 3 acts as 2 until bypass exists
     parameter real vin_dc = 0.45;         // pin voltage at rest, V
     parameter real vout_dc = 0.9;         // output voltage at rest, V
     parameter real vlim = 0.05 from (0:inf);  // pin swing where the curvature terms fade, V
@@ -20,7 +21,7 @@ module codina_side(in, out, vss);
     parameter real gd = 6.2m;             // diode-node conductance, S
     parameter real cd = 0.63p;            // diode-node capacitance, F
     parameter real cfb = 60f;             // output units' gate-drain capacitance, F
-    parameter real n_fixed = 2.3;         // mirror ratio of the fixed units
+    parameter real n_fixed = 2.3;         // mirror ratio of the 30 fixed units
     parameter real n_bit0 = 0.077;        // ratio that trim bit 0 adds
     parameter real n_bit1 = 0.154;
     parameter real n_bit2 = 0.308;
@@ -51,13 +52,23 @@ module codina_side(in, out, vss);
     parameter real cm_w = 0 from [0:inf);
     parameter real cm_f = 0 from [0:inf);
 
-    real v, n, fade;
+    real v, n, fade, share, fixed_units;
+    integer shift, shifted;
 
-    // i_out = -(N(code) * g1 * gd / (gd + gds + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v, into Yout
+    // i_out = -(N(mode, code) * g1 * gd / (gd + gds + s*cd) + share(mode) * kgm2 / (1 + s/(2*pi*fcs))) * v,
+    // into Yout
     analog begin
         v = V(in, vss) - vin_dc;
-        n = n_fixed + n_bit0 * (code % 2) + n_bit1 * ((code / 2) % 2)
-            + n_bit2 * ((code / 4) % 2) + n_bit3 * (code / 8);
+
+        // Modes 1 and 2 keep 15 and 8 of the 30 fixed units, and the trim groups take the code
+        // shifted right by one bit a step, while the CS cascode sends a half and a quarter of M2's
+        // current to the output.
+        shift = (mode == 0) ? 0 : ((mode == 1) ? 1 : 2);
+        shifted = code / (1 << shift);
+        fixed_units = (mode == 0) ? 30 : ((mode == 1) ? 15 : 8);
+        share = 1.0 / (1 << shift);
+        n = n_fixed * fixed_units / 30 + n_bit0 * (shifted % 2) + n_bit1 * ((shifted / 2) % 2)
+            + n_bit2 * ((shifted / 4) % 2) + n_bit3 * ((shifted / 8) % 2);
 
         // The curvature terms fade beyond vlim, so the pin current rises with v everywhere and the
         // operating point has one solution. Below vlim/3 they hold within 1.3%.
@@ -80,12 +91,13 @@ module codina_side(in, out, vss);
 
         // output: the mirror's copy, the CS path and the output admittance
         I(out, vss) <+ n * gd * V(d, vss);
-        I(out, vss) <+ kgm2 * V(g, vss) + (a2cs * V(g, vss) * V(g, vss) + a3cs * V(g, vss) * V(g, vss) * V(g, vss)) * fade;
+        I(out, vss) <+ share * (kgm2 * V(g, vss) + (a2cs * V(g, vss) * V(g, vss) + a3cs * V(g, vss) * V(g, vss) * V(g, vss)) * fade);
         I(out, vss) <+ (go_fixed + go_unit * n) * (V(out, vss) - vout_dc)
                        + (co_fixed + co_unit * n) * ddt(V(out, vss));
-        I(out, vss) <+ white_noise(fixed_units_w + trim_units_w * (n - n_fixed), "units")
-                       + flicker_noise(fixed_units_f + trim_units_f * (n - n_fixed), 1, "units");
-        I(out, vss) <+ white_noise(cs_w, "cs") + flicker_noise(cs_f, 1, "cs");
+        I(out, vss) <+ white_noise(fixed_units_w * fixed_units / 30 + trim_units_w * (n - n_fixed * fixed_units / 30), "units")
+                       + flicker_noise(fixed_units_f * fixed_units / 30 + trim_units_f * (n - n_fixed * fixed_units / 30), 1, "units");
+        // the steered share of the CS noise goes to the dump, which holds it as partition noise
+        I(out, vss) <+ white_noise(share * cs_w, "cs") + flicker_noise(share * cs_f, 1, "cs");
         I(out, vss) <+ white_noise(cm_w, "cm") + flicker_noise(cm_f, 1, "cm");
     end
 endmodule
