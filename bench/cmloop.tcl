@@ -92,6 +92,10 @@ proc cmloop::deck {code mode header netlist top fixture sinks} {
         lappend lines "print sink_${side}_current"
     }
 
+    # the CS pair's dump and the outputs' common mode, where the steered current goes
+    lappend lines "let dump_level = v(xlna.xcs.dump)" "print dump_level"
+    lappend lines "let output_level = (v(outp) + v(outn)) / 2" "print output_level"
+
     lappend lines "set wr_singlescale"
     lappend lines "ac $sweep" "let driver_volts = v(xlna.vcmfb)" "let probe_current = -i(v.xlna.vprobe)"
     lappend lines "wrdata cmloop_mode${mode}_code${code}_voltage.data real(driver_volts) imag(driver_volts) real(probe_current) imag(probe_current)"
@@ -272,6 +276,10 @@ proc cmloop::main {root} {
             lappend margins [dict get $result margin_deg]
 
             puts "excess_${tag}code${code}_ma = [format %.4g [expr {$excess * 1e3}]]"
+            if {$code == 0} {
+                puts "dump_level_${tag}v = [format %.4g [spice::value $log dump_level]]"
+                puts "output_level_${tag}v = [format %.4g [spice::value $log output_level]]"
+            }
             puts "loop_gain_dc_${tag}code${code}_db = [format %.4g [dict get $result dc_gain_db]]"
             puts "unity_gain_${tag}code${code}_mhz = [format %.4g [expr {[dict get $result unity_hz] * 1e-6}]]"
             puts "phase_margin_${tag}code${code}_deg = [format %.4g [dict get $result margin_deg]]"

@@ -221,16 +221,19 @@ covered there.
      - serious
      - Modes 1 and 2 are held to the specification's IIP3 limit, and bypass
        turns the CG pair off.
-     - ``iip3`` rows in modes 1 and 2 (fifth release) and in bypass (sixth
-       release)
+     - ``iip3_mode1`` and ``iip3_mode2`` rows, ``iip3`` bench, every corner
+       (CI); bypass, sixth release
    * - 23
      - The drawn mirror cannot scale by exactly a half and a quarter, and
        steering into nodes of different Vds splits unevenly.
      - serious
      - The fixed units split in rounded groups, the trim groups stay on,
        and the steered current goes to a dump near the outputs' level.
-     - step rows, the NF rows of modes 1 and 2 and the printed excess
-       current in every mode, fifth release
+       Row 25 replaces the first part of this fix: the trim groups do not
+       stay on.
+     - ``step1`` and ``step2`` rows, ``nf_mode1`` and ``nf_mode2`` rows, and
+       the excess current in every mode printed by the ``cmloop`` bench
+       (CI)
    * - 24
      - The noise figure row is out of reach at the hot corners (F - 1 of
        2.44 at ff_hot and 862 MHz against 1.82).
@@ -241,3 +244,59 @@ covered there.
        doc/failures.md.
      - ``nf`` row on the macro's extraction, listed in ``signoff/pending``
        with its best figure (CI)
+   * - 25
+     - The trim groups break the steps: with them kept on in every mode, code
+       15 gives about -4.7 dB in mode 1 and code 8 about -9.5 dB in mode 2.
+     - serious
+     - The trim code shifts right one bit a step on the trim groups, and
+       the fixed units split 15 + 8 + 7, so both paths scale by a half and
+       a quarter within half a unit.
+     - ``step1`` and ``step2`` rows, ``ac`` bench, every corner at its
+       picked code; the mirror's ``ratio_mode1`` and ``ratio_mode2`` rows;
+       the planted fault ``tests/faults/gain_pin_swap.patch`` (CI)
+   * - 26
+     - Switched-off units take their output conductance with them, and the
+       steps land near -5.0 and -10.5 dB at the slow corners.
+     - serious
+     - Two switched res_high_po branches across the outputs, about 1.5 kohm
+       in modes 1 to 3 and 3 kohm more in modes 2 and 3. The outputs sit at
+       0.66 V at ss_cold, so each switch is a transmission gate.
+     - ``step1`` and ``step2`` rows (CI); the load's ``rl_mode1`` and
+       ``rl_mode2`` rows, ``signoff/load.toml`` (CI)
+   * - 27
+     - Bypass switches on the pins cost the mode-0 S11 row at ss_cold.
+     - serious
+     - At most 0.03 pF a pin, routes included, and the attenuator's input
+       arms are the CG sinks.
+     - sixth release: the locked ``s11`` row once the bypass is drawn, and
+       the S11 row of mode 3
+   * - 28
+     - The return from bypass misses its settling row through Rg (Cc +
+       Cgate).
+     - serious
+     - Rg at most about 8 kohm, or another recovery.
+     - sixth release: the mode-change row at every corner
+   * - 29
+     - The additions do not fit the area row, a switched compensation bank
+       for the CM loop alone needing 11 and 28 pF.
+     - serious
+     - The DDA's tail scales with the mode (3/8 and 1/8 of its units) in
+       place of a capacitor bank; the bias decoupling is cut only once its
+       rows confirm it.
+     - ``area`` row of ``signoff/codina_lna.toml``; ``cm_stability_mode1``
+       and ``cm_stability_mode2`` rows, ``cmloop`` bench, codes 0 and 15 at
+       every corner (CI)
+   * - 30
+     - In bypass the outputs rise by about 0.5 V with the diode node.
+     - serious
+     - The outputs are tied to a replica diode node per side.
+     - sixth release: the output DC level printed in mode 3 at every corner
+       and the bypass power row
+   * - 31
+     - The LEF hands the supplies over as signals: OpenROAD reads every pin
+       as SIGNAL INPUT.
+     - serious
+     - Every macro port gets its class and use in Magic before the LEF is
+       written.
+     - ``tests/lef.test``, which reads ``build/layout/codina_lna.lef`` with
+       OpenROAD and checks each pin's use and direction (CI)
