@@ -127,23 +127,46 @@ proc mirror_head {length} {
     return [expr {($length - 0.16) / 2 + 1.08}]
 }
 
-# TRIM INVERTER
-# The pfet sits in the array's nwell under its tap row and the nfet below it. The gates meet
-# between the two and the drains in a metal1 column on the right, which reaches up to the
-# output's track. Returns the y of the input.
-proc mirror_inverter {x pfet_width nfet_width length pfet_top nfet_top} {
-    set strip [expr {$length / 2 + 0.145}]
+# DECODE COLUMN
+# A pfet over an nfet with their gates joined, as in an inverter. The nfet stands offset to the
+# right so that each source, drain and gate of the column leaves on a metal2 lane of its own:
+# p left and right, n left and right, then the gate. Supply strips run on metal1 to the tap row
+# above or the vss bar below. Returns the lanes as {net x y}, y being where each lane starts.
+proc mirror_column {x nets pfet_top nfet_top pfet_width nfet_width vss_top} {
+    lassign $nets input p_left p_right n_left n_right
     set pfet_bottom [expr {$pfet_top - $pfet_width}]
     set nfet_bottom [expr {$nfet_top - $nfet_width}]
-    place mirror_inverter_p $x [expr {$pfet_top - 0.18 - $pfet_width / 2.0}]
-    place mirror_inverter_n $x [expr {$nfet_top + 0.155 - $nfet_width / 2.0}]
-    strap metal1 [expr {$x - $strip - 0.115}] $pfet_top [expr {$x - $strip + 0.115}] -0.9
-    strap metal1 [expr {$x - $strip - 0.115}] [expr {$nfet_bottom - 0.6}] [expr {$x - $strip + 0.115}] $nfet_bottom
-    strap metal1 [expr {$x - 0.145}] [expr {$nfet_top + 0.2}] [expr {$x + 0.145}] [expr {$pfet_bottom - 0.25}]
-    strap metal1 [expr {$x + $strip - 0.115}] [expr {$pfet_bottom + 0.05}] [expr {$x + 0.8}] [expr {$pfet_bottom + 0.35}]
-    strap metal1 [expr {$x + $strip - 0.115}] [expr {$nfet_top - 0.35}] [expr {$x + 0.8}] [expr {$nfet_top - 0.05}]
-    strap metal1 [expr {$x + 0.57}] [expr {$nfet_top - 0.35}] [expr {$x + 0.8}] [expr {$pfet_top - 0.15}]
-    return [expr {($nfet_top + $pfet_bottom - 0.05) / 2}]
+    set n_x [expr {$x + 0.88}]
+    place mirror_decode_p $x [expr {$pfet_top - 0.18 - $pfet_width / 2.0}]
+    place mirror_decode_n $n_x [expr {$nfet_top + 0.155 - $nfet_width / 2.0}]
+
+    # gate join
+    set bar [expr {$nfet_top + 0.31}]
+    set gate_x [expr {$x + 1.54}]
+    strap metal1 [expr {$x - 0.145}] [expr {$bar - 0.15}] [expr {$x + 0.145}] [expr {$pfet_bottom - 0.3}]
+    strap metal1 [expr {$x - 0.145}] [expr {$bar - 0.15}] [expr {$gate_x + 0.13}] [expr {$bar + 0.15}]
+    via_at via1 $gate_x $bar
+    set lanes [list [list $input $gate_x $bar]]
+
+    set middle [expr {$pfet_top - $pfet_width / 2.0}]
+    foreach net [list $p_left $p_right] strip [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
+        if {$net eq "vdd"} {
+            strap metal1 [expr {$strip - 0.115}] [expr {$pfet_top - 0.1}] [expr {$strip + 0.115}] -0.9
+        } else {
+            via_at via1 $strip $middle
+            lappend lanes [list $net $strip $middle]
+        }
+    }
+    set middle [expr {$nfet_top - $nfet_width / 2.0}]
+    foreach net [list $n_left $n_right] strip [list [expr {$n_x - 0.22}] [expr {$n_x + 0.22}]] {
+        if {$net eq "vss"} {
+            strap metal1 [expr {$strip - 0.115}] [expr {$vss_top - 0.1}] [expr {$strip + 0.115}] [expr {$nfet_bottom + 0.1}]
+        } else {
+            via_at via1 $strip $middle
+            lappend lanes [list $net $strip $middle]
+        }
+    }
+    return $lanes
 }
 
 # LEVEL SHIFT
@@ -193,7 +216,7 @@ proc mirror_shift {side sizes gate_reach diode_reach shift_top vbshift_y vss_top
     set row [expr {$xcb_length + 1.6}]
     set origin [expr {$diode_reach + 1.5 + $xcb_columns * $column / 2 - 0.6}]
     set half [expr {$xcb_rows * $row / 2}]
-    set centre [expr {$half + 2.5}]
+    set centre [expr {$half + 3.5}]
     if {$side < 0} {
         place mirror_bypass [expr {-$origin}] $centre
     } else {
@@ -237,9 +260,9 @@ proc draw_mirror {} {
     set xm_length 0.15
     set xr_width 2.85       ;# degeneration xrdp .. xru3n
     set xr_length 3.6
-    set xip_width 2         ;# trim inverters xi0p .. xi3p
-    set xin_width 1         ;# and xi0n .. xi3n
-    set xi_length 0.15
+    set xgp_width 2         ;# decode pfets xgi0p .. xb3pb
+    set xgn_width 1         ;# and nfets xgi0n .. xb3nb
+    set xg_length 0.15
     set xsh_width 0.69      ;# level shift xshp, xshn
     set xsh_length 30.2
     set xcb_width 24.5      ;# bypass xcbp, xcbn, each an array of columns by rows
@@ -254,23 +277,27 @@ proc draw_mirror {} {
     # UNIT MAP
     # Rows from the top. The middle column and the dots are dummies, and a ring of dummies
     # goes round. Upper case is the p side (dp to outn), lower case the n side: D diode,
-    # F fixed, A B C E the trim groups of 1, 2, 4 and 8 units (bits 0 to 3). Each side is the
+    # F G H the fixed groups of 15, 8 and 7 units, A B C E the trim groups of 1, 2, 4 and 8
+    # units (bits 0 to 3 in mode 0). Each side is the
     # mirror image of the other, and every group of each side has its centroid on the centre
     # of the array, except bit 0: one unit a side cannot sit on the centre for both sides, so
     # each sits one column off it, p to the right. The diode, fixed and eight-unit groups are
-    # also spread over the rows as evenly as their counts allow. The 12 diodes of a side leave
+    # also spread over the rows as evenly as their counts allow, and the three fixed groups
+    # take the slots of the former single fixed group with about its spread. The 12 diodes of a side leave
     # two inner slots as dummies and fill an edge slot of the bottom row, so that their
     # centroid stays exact with four diodes to a row.
     set map {
-        .DdEfDfEfFcFfDfFbFfE.eFfBfFdFfCfFeFdFeDd.
-        FdFfDfFfF.FeFeDcFdCa.AcDfCdEfEf.fFfFdFfDf
-        edfEdFfCeFfD.FfFBDfF.fFdbfFf.dFfEcFfDeFDE
+        .DdEfDfEhGcFhDgFbFgE.eGfBfGdHfCgHeFdFeDd.
+        HdFfDgFfH.FeGeDcHdCa.AcDhCdEgEf.hFfGdFfDh
+        edgEdGfCeFhD.GhFBDfF.fFdbfHg.dHfEcFgDeGDE
     }
 
     # nets of a unit: switch gate, switch drain, resistor foot, drain, gate
     set nets {
         D {vss adp rdp dp gp}       d {vss adn rdn dn gn}
-        F {vss afp rfp outn gp}     f {vss afn rfn outp gn}
+        F {mode2 af15p rf15p outn gp}   f {mode2 af15n rf15n outp gn}
+        G {mode1 af8p rf8p outn gp}     g {mode1 af8n rf8n outp gn}
+        H {mode12 af7p rf7p outn gp}    h {mode12 af7n rf7n outp gn}
         A {b0 au0p ru0p outn gp}    a {b0 au0n ru0n outp gn}
         B {b1 au1p ru1p outn gp}    b {b1 au1n ru1n outp gn}
         C {b2 au2p ru2p outn gp}    c {b2 au2n ru2n outp gn}
@@ -287,10 +314,10 @@ proc draw_mirror {} {
     set lift 2.56
     set slots {
         spare spare dp gp spare spare spare dn gn spare spare spare
-        rfn outp outp b2 outn outn rfp rdn vss rdp
-        ru1p ru1n ru2p ru2n ru3p ru3n
-        adp adn afp afn au1p au1n au2p au2n au3p au3n
-        b0 b1 b3
+        rf15n outp outp b2 outn outn rf15p rdn vss rdp
+        ru1p ru1n ru2p ru2n ru3p ru3n rf8p rf8n rf7p rf7n
+        adp adn af15p af15n af8p af8n af7p af7n au1p au1n au2p au2n au3p au3n
+        b0 b1 b3 mode1 mode2 mode12
     }
 
     # ARRAY
@@ -300,8 +327,8 @@ proc draw_mirror {} {
     set sizes [dict create xsh_length $xsh_length xcb_width $xcb_width xcb_length $xcb_length \
         xcb_columns $xcb_columns xcb_rows $xcb_rows xmsh_width $xmsh_width \
         xmsh_length $xmsh_length xrsh_length $xrsh_length]
-    part mirror_inverter_p sky130_fd_pr__pfet_01v8 [list w $xip_width l $xi_length guard 0 topc 0 botc 1]
-    part mirror_inverter_n sky130_fd_pr__nfet_01v8 [list w $xin_width l $xi_length guard 0 topc 1 botc 0]
+    part mirror_decode_p sky130_fd_pr__pfet_01v8 [list w $xgp_width l $xg_length guard 0 topc 0 botc 1]
+    part mirror_decode_n sky130_fd_pr__nfet_01v8 [list w $xgn_width l $xg_length guard 0 topc 1 botc 0]
     part mirror_sink sky130_fd_pr__nfet_01v8 [list w $xmsh_width l $xmsh_length guard 0 topc 1 botc 0]
     part mirror_shift_resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $xsh_width]] \
         [list l $xsh_length guard 0]
@@ -370,7 +397,7 @@ proc draw_mirror {} {
     # p side nets leave on the left and n side nets on the right; the outputs, vss and the
     # trim lines take the middle, so that each output track carries half its row's current
     set strap {}
-    set inner {rdp rfp ru1p ru2p ru3p adp afp au1p au2p au3p}
+    set inner {rdp rf15p rf8p rf7p ru1p ru2p ru3p adp af15p af8p af7p au1p au2p au3p}
     set index 0
     foreach net $inner {
         dict set strap $net [list [expr {-$edge + 0.5 + $index * 0.9}] 0.5]
@@ -383,9 +410,10 @@ proc draw_mirror {} {
     dict set strap gn [list [expr {$edge + 1.6}] 1.5]
     dict set strap dp [list [expr {-$edge - 3.8}] 2.0]
     dict set strap dn [list [expr {$edge + 3.8}] 2.0]
-    foreach net {vss b0 b1 b2 b3} x {-1.4 -0.7 0 0.7 1.4} {
+    foreach net {mode1 b0 b1 b2 b3 mode2 mode12} x {-2.1 -1.4 -0.7 0 0.7 1.4 2.1} {
         dict set strap $net [list $x 0.4]
     }
+    dict set strap vss {-31.0 0.4}
 
     # row tracks
     set reach {}
@@ -407,28 +435,97 @@ proc draw_mirror {} {
         dict lappend reach $net $y
     }
 
-    # TRIM INVERTERS
+    # MODE DECODE
+    # columns from the west, each {gate, p left, p right, n left, n right}: b0 and b1 (AOI222),
+    # b3 (NAND2), the inverters to mode2, gain0b, mode12 and gain1b, mode0 and mode1 (NOR2), b2
+    # (AOI22); u and d name the inner nodes of the pull-up and pull-down stacks
+    set columns {
+        {mode0 vdd b0u0 b0 b0d0}        {trim0 b0u0 vdd b0d0 vss}
+        {mode1 b0u0 b0u1 b0 b0d1}       {trim1 b0u1 b0u0 b0d1 vss}
+        {mode2 b0u1 b0 b0 b0d2}         {trim2 b0 b0u1 b0d2 vss}
+        {mode0 vdd b1u0 b1 b1d0}        {trim1 b1u0 vdd b1d0 vss}
+        {mode1 b1u0 b1u1 b1 b1d1}       {trim2 b1u1 b1u0 b1d1 vss}
+        {mode2 b1u1 b1 b1 b1d2}         {trim3 b1 b1u1 b1d2 vss}
+        {mode0 vdd b3 b3 b3d}           {trim3 b3 vdd b3d vss}
+        {gain1b vdd mode2 vss mode2}    {gain0 vdd gain0b vss gain0b}
+        {mode0 vdd mode12 vss mode12}   {gain1 vdd gain1b vss gain1b}
+        {gain0 vdd m0x vss mode0}       {gain1 m0x mode0 mode0 vss}
+        {gain0b vdd m1x vss mode1}      {gain1 m1x mode1 mode1 vss}
+        {mode0 vdd b2u0 b2 b2d0}        {trim2 b2u0 vdd b2d0 vss}
+        {mode1 b2u0 b2 b2 b2d1}         {trim3 b2 b2u0 b2d1 vss}
+    }
+
+    # metal3 tracks from the top, nets that share one lie apart along it
+    set decode_tracks {
+        {b0u0 trim1 b1d1 b1d2 b3 mode12 gain1 b2d0 b2d1}
+        {b0 b3d gain1b m0x m1x b2u0}
+        {b0d0 b0u1 trim2}
+        {mode0}
+        {b0d1 b0d2 b1u0 trim3}
+        {mode1}
+        {mode2 gain0b}
+        {b1 gain0}
+        {b1d0 b1u1 b2}
+    }
+
+    # each port drops to the floor on the gate lane of one column
+    set ports {trim0 1 trim1 3 trim2 5 trim3 11 gain0 15 gain1 17}
+
     set pfet_top -1.75
-    set well_bottom [expr {$pfet_top - $xip_width - 0.65}]
+    set well_bottom [expr {$pfet_top - $xgp_width - 0.65}]
     set nfet_top [expr {$well_bottom - 0.55}]
     set shift_top -2.5
-    set vss_top [expr {min($nfet_top - $xin_width - 0.25, $shift_top - $xmsh_width - 1.6)}]
+    set vss_top [expr {min($nfet_top - $xgn_width - 0.25, $shift_top - $xmsh_width - 1.6)}]
     set vbshift_y [expr {$vss_top - 1.5}]
     set floor [expr {$vss_top - 2.5}]
-    set inverters {b0 -9.0 -1.8 b1 -4.5 -2.6 b2 4.5 -3.4 b3 9.0 -1.8}
-    strap nwell -10.5 $well_bottom 10.5 -1.0
-    foreach {net x y} $inverters bit {0 1 2 3} {
-        set input [mirror_inverter $x $xip_width $xin_width $xi_length $pfet_top $nfet_top]
-        via_at via1 $x $input
-        strap metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$input + 0.2}]
-        pin trim$bit metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$floor + 0.3}]
-        set output [expr {$x + 0.685}]
-        riser $output $y
-        lassign [dict get $strap $net] strap_x
-        via_at via3 $strap_x $y
-        strap metal3 [expr {min($output, $strap_x) - 0.19}] [expr {$y - 0.17}] \
-            [expr {max($output, $strap_x) + 0.19}] [expr {$y + 0.17}]
-        dict lappend reach $net $y
+    set step 2.2
+    set first [expr {-([llength $columns] - 1) * $step / 2}]
+    strap nwell [expr {$first - 1.1}] $well_bottom [expr {1.1 - $first}] -1.0
+    set lanes {}
+    set index 0
+    foreach column $columns {
+        foreach lane [mirror_column [expr {$first + $index * $step}] $column $pfet_top $nfet_top \
+                $xgp_width $xgn_width $vss_top] {
+            lassign $lane net x y
+            dict lappend lanes $net [list $x $y]
+        }
+        incr index
+    }
+
+    set row 0
+    foreach nets $decode_tracks {
+        set y [expr {-1.47 - 0.64 * $row}]
+        foreach net $nets {
+            set xs {}
+            foreach point [dict get $lanes $net] {
+                lassign $point x from
+                strap metal2 [expr {$x - 0.13}] [expr {min($from, $y) - 0.16}] \
+                    [expr {$x + 0.13}] [expr {max($from, $y) + 0.16}]
+                via_at via2 $x $y
+                lappend xs $x
+            }
+            if {[dict exists $strap $net]} {
+                set x [lindex [dict get $strap $net] 0]
+                via_at via3 $x $y
+                lappend xs $x
+                dict lappend reach $net $y
+            }
+            set xs [lsort -real $xs]
+            strap metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.17}] \
+                [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.17}]
+            dict unset lanes $net
+        }
+        incr row
+    }
+    foreach {net index} $ports {
+        set x [expr {$first + $index * $step + 1.54}]
+        strap metal2 [expr {$x - 0.13}] $floor [expr {$x + 0.13}] [expr {$nfet_top + 0.31}]
+        strap metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$floor + 0.3}]
+        pin $net metal2 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$floor + 0.3}]
+        dict unset lanes $net
+    }
+    if {[dict size $lanes]} {
+        error "mirror: decode lanes without a track: [dict keys $lanes]"
     }
 
     # LEVEL SHIFT AND BUSES
