@@ -216,7 +216,7 @@ proc mirror_shift {side sizes gate_reach diode_reach shift_top vbshift_y vss_top
     set row [expr {$xcb_length + 1.6}]
     set origin [expr {$diode_reach + 1.5 + $xcb_columns * $column / 2 - 0.6}]
     set half [expr {$xcb_rows * $row / 2}]
-    set centre [expr {$half + 3.5}]
+    set centre [expr {$half + 2.5}]
     if {$side < 0} {
         place mirror_bypass [expr {-$origin}] $centre
     } else {
@@ -278,18 +278,18 @@ proc draw_mirror {} {
     # Rows from the top. The middle column and the dots are dummies, and a ring of dummies
     # goes round. Upper case is the p side (dp to outn), lower case the n side: D diode,
     # F G H the fixed groups of 15, 8 and 7 units, A B C E the trim groups of 1, 2, 4 and 8
-    # units (bits 0 to 3 in mode 0). Each side is the
-    # mirror image of the other, and every group of each side has its centroid on the centre
-    # of the array, except bit 0: one unit a side cannot sit on the centre for both sides, so
-    # each sits one column off it, p to the right. The diode, fixed and eight-unit groups are
-    # also spread over the rows as evenly as their counts allow, and the three fixed groups
-    # take the slots of the former single fixed group with about its spread. The 12 diodes of a side leave
-    # two inner slots as dummies and fill an edge slot of the bottom row, so that their
-    # centroid stays exact with four diodes to a row.
+    # units (bits 0 to 3 in mode 0). Each side is the mirror image of the other, and every
+    # group of each side has its centroid on the centre of the array, except bit 0: one unit a
+    # side cannot sit on the centre for both sides, so each sits one column off it, p to the
+    # right. The diodes and the 15 are spread over the three rows. The 8, B and E stay in the
+    # outer rows and the 7, A and C in the middle one, which keeps each row to the 41 tracks of
+    # the single fixed group, and each of them has about the spread of the diodes across the
+    # row. The 12 diodes of a side leave two inner slots as dummies and fill an edge slot of the
+    # bottom row, so that their centroid stays exact with four diodes to a row.
     set map {
-        .DdEfDfEhGcFhDgFbFgE.eGfBfGdHfCgHeFdFeDd.
-        HdFfDgFfH.FeGeDcHdCa.AcDhCdEgEf.hFfGdFfDh
-        edgEdGfCeFhD.GhFBDfF.fFdbfHg.dHfEcFgDeGDE
+        .DdFeDgEgFfGgDfFbFeE.eEfBfFdGgFfGeGdEfDd.
+        CdHcDhHcF.ChFhDhHdFa.AfDhHdHfHc.fChHdChDc
+        fdfEdGfGeFgD.GeEBDfF.fFdbeEg.dGfEgFgDeFDF
     }
 
     # nets of a unit: switch gate, switch drain, resistor foot, drain, gate
@@ -306,24 +306,34 @@ proc draw_mirror {} {
     }
     set terminals {switch upper lower drain gate}
 
-    # tracks over each row from the bottom; a net named twice gets a double track
+    # tracks over each row from the bottom, for the rows of the map in its order; a net named
+    # twice gets a double track
     # The p diode node and gate line run under the drain and gate terminals and the n pair over
     # them, and the lift puts the terminals between the two, so no lane of one side crosses the
     # other side's pair. A spare slot carries no track. The spares keep other metal3 off both
     # pairs, because an edge within a few microns couples along the whole row.
     set lift 2.56
-    set slots {
+    set outer {
         spare spare dp gp spare spare spare dn gn spare spare spare
-        rf15n outp outp b2 outn outn rf15p rdn vss rdp
-        ru1p ru1n ru2p ru2n ru3p ru3n rf8p rf8n rf7p rf7n
-        adp adn af15p af15n af8p af8n af7p af7n au1p au1n au2p au2n au3p au3n
-        b0 b1 b3 mode1 mode2 mode12
+        rf15n outp outp mode2 outn outn rf15p rdn vss rdp
+        ru1p ru1n ru3p ru3n rf8p rf8n
+        adp adn af15p af15n af8p af8n au1p au1n au3p au3n
+        b1 b3 mode1
     }
+    set middle {
+        spare spare dp gp spare spare spare dn gn spare spare spare
+        rf15n outp outp mode2 outn outn rf15p rdn vss rdp
+        ru2p ru2n rf7p rf7n
+        adp adn af15p af15n af7p af7n au2p au2n
+        b0 b2 mode12
+    }
+    set slots [list $outer $middle $outer]
 
     # ARRAY
     set unit [mirror_unit [dict create xs_width $xs_width xs_fingers $xs_fingers \
         xs_length $xs_length xm_width $xm_width xm_fingers $xm_fingers xm_length $xm_length \
-        xr_width $xr_width xr_length $xr_length] [llength $slots] $lift]
+        xr_width $xr_width xr_length $xr_length] \
+        [tcl::mathfunc::max {*}[lmap row $slots {llength $row}]] $lift]
     set sizes [dict create xsh_length $xsh_length xcb_width $xcb_width xcb_length $xcb_length \
         xcb_columns $xcb_columns xcb_rows $xcb_rows xmsh_width $xmsh_width \
         xmsh_length $xmsh_length xrsh_length $xrsh_length]
@@ -348,16 +358,21 @@ proc draw_mirror {} {
     set half [expr {($columns + 1) / 2}]
     set edge [expr {($half + 0.5) * $pitch}]
     set top [expr {([llength $rows] + 2) * $height}]
+    # track holds each placed row's nets with the bottom and top of their tracks
     set track {}
-    set index 0
-    foreach net $slots {
-        set y [expr {0.25 + $index * 0.64}]
-        if {[dict exists $track $net]} {
-            dict set track $net [list [lindex [dict get $track $net] 0] [expr {$y + 0.34}]]
-        } else {
-            dict set track $net [list $y [expr {$y + 0.34}]]
+    set row [llength $rows]
+    foreach names $slots {
+        set index 0
+        foreach net $names {
+            set y [expr {0.25 + $index * 0.64}]
+            if {[dict exists $track $row $net]} {
+                dict set track $row $net [list [lindex [dict get $track $row $net] 0] [expr {$y + 0.34}]]
+            } else {
+                dict set track $row $net [list $y [expr {$y + 0.34}]]
+            }
+            incr index
         }
-        incr index
+        incr row -1
     }
 
     load mirror -silent
@@ -378,8 +393,8 @@ proc draw_mirror {} {
                 set lane [expr {$x + [dict get $lanes $terminal]}]
                 if {$net eq "vdd"} {
                     set target [expr {$bottom + $supply}]
-                } elseif {[dict exists $track $net]} {
-                    lassign [dict get $track $net] low high
+                } elseif {[dict exists $track $row $net]} {
+                    lassign [dict get $track $row $net] low high
                     set target [expr {$bottom + ($low + $high) / 2}]
                     dict lappend taps $row,$net $lane
                 } else {
@@ -394,8 +409,9 @@ proc draw_mirror {} {
     }
 
     # STRAPS
-    # p side nets leave on the left and n side nets on the right; the outputs, vss and the
-    # trim lines take the middle, so that each output track carries half its row's current
+    # p side nets leave on the left and n side nets on the right. The outputs and the switch
+    # gate lines take the middle, so that each output track carries half its row's current, and
+    # vss comes up west of the decode row.
     set strap {}
     set inner {rdp rf15p rf8p rf7p ru1p ru2p ru3p adp af15p af8p af7p au1p au2p au3p}
     set index 0
@@ -425,7 +441,7 @@ proc draw_mirror {} {
             # in this cell counts as unrelated to the MiM, which wants 1.34 um of it
             lappend xs [expr {$x + ($x < 0 ? -1.2 : 1.2)}]
         }
-        lassign [dict get $track $net] low high
+        lassign [dict get $track $row $net] low high
         set bottom [expr {$row * $height}]
         set xs [lsort -real [concat $xs $x]]
         strap metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$bottom + $low}] \
