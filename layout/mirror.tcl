@@ -452,9 +452,9 @@ proc draw_mirror {} {
     }
 
     # MODE DECODE
-    # columns from the west, each {gate, p left, p right, n left, n right}: b0 and b1 (AOI222),
-    # b3 (NAND2), the inverters to mode2, gain0b, mode12 and gain1b, mode0 and mode1 (NOR2), b2
-    # (AOI22); u and d name the inner nodes of the pull-up and pull-down stacks
+    # Columns from the west, each {gate, p left, p right, n left, n right}: b0 and b1 (AOI222),
+    # b3 (NAND2), the inverters to mode2, gain0b, mode12 and gain1b, mode0 and mode1 (NOR2), then
+    # b2 (AOI22). The inner nodes of the pull-up and pull-down stacks end in u and d.
     set columns {
         {mode0 vdd b0u0 b0 b0d0}        {trim0 b0u0 vdd b0d0 vss}
         {mode1 b0u0 b0u1 b0 b0d1}       {trim1 b0u1 b0u0 b0d1 vss}
