@@ -96,9 +96,9 @@ proc edge_port {net layer x1 y1 x2 y2 index} {
 # Lines reach them from above on metal2 and from the bias cell below on metal4.
 set channel_top -137.5
 set bias_channel {vss -139.0 vbcs -141.0 vbcas -142.5 vbsink -144.0 vbcg -145.5 vbshift -147.0
-    vbtail -148.5 test -150.0 trim0 -151.5 trim1 -153.0 trim2 -154.5 trim3 -156.0}
+    vbtail -148.5 test -150.0 trim0 -151.5 trim1 -153.0 trim2 -154.5 trim3 -156.0 gain0 -157.5 gain1 -159.0}
 set ring_north 145.0
-set ring_south -263.0
+set ring_south -266.0
 set ring_east 594.0
 
 # A line that reaches the bias channel from above at x on layer, drops on metal2 to its track
@@ -152,7 +152,7 @@ proc draw_codina_lna {} {
         mirror 90v $mirror_x 0 mir \
         load 0 $load_x 0 load \
         cmfb 0 $cmfb_x 0 cm \
-        bias 0 148.0 -255.0 bias]
+        bias 0 148.0 -258.0 bias]
     foreach {cell orientation x y id} $placement {
         dict set ::boxes $id [macro_use $cell $orientation $x $y $id]
     }
@@ -305,9 +305,10 @@ proc draw_codina_lna {} {
     route metal4 1.0 [list $vss_a 0 $vss_a $tap_y]
 
     # MIRROR EDGE
-    # trim lines, vbshift and vss leave the mirror's west edge and turn south in channel B
-    foreach bit {3 2 1 0} track {340.5 341.5 342.5 343.5} {
-        lassign [macro_pin mir trim$bit] - x1 y1 x2 y2
+    # trim and gain lines, vbshift and vss leave the mirror's west edge and turn south in channel
+    # B, the southmost pin on the track nearest the mirror, so that no line crosses another
+    foreach net {gain1 gain0 trim3 trim2 trim1 trim0} track {338.5 339.5 340.5 341.5 342.5 343.5} {
+        lassign [macro_pin mir $net] - x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2}]
         route metal2 0.3 [list $x2 $y $track $y $track $::channel_top]
     }
@@ -327,6 +328,11 @@ proc draw_codina_lna {} {
     }
     foreach {net x port_x index} [list test $test_a 134.0 12 trim3 340.5 122.0 11 trim2 341.5 125.0 10 \
             trim1 342.5 128.0 9 trim0 343.5 131.0 8] {
+        channel_line $net metal2 $x $port_x
+        channel_port $net $port_x $index
+    }
+    # the gain lines run the whole channel, from the edge ports to each block that decodes them
+    foreach {net x port_x index} {gain0 339.5 137.0 13 gain1 338.5 140.0 14} {
         channel_line $net metal2 $x $port_x
         channel_port $net $port_x $index
     }
