@@ -45,14 +45,14 @@ xd3n dump cas_dump3 xn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=26.4 as
 * One node for both halves, where the differential current cancels. It must sit near the outputs
 * so that both devices of a segment see about the same Vds. It floats up to about vdd - |Vtp| in
 * mode 0, where it carries no current.
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=99 as=101.9 pd=619.8 ps=640.4
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=99 as=101.9 pd=639.6 ps=660.8
 
 * MODE DECODE
 * gain1_b is high in modes 0 and 1, mode0 only in mode 0
 xi1p gain1_b gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n gain1_b gain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr0p nor0 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr1p mode0 gain1 nor0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr0p nor0 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr1p mode0 gain1 nor0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr0n mode0 gain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr1n mode0 gain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi0p mode0_b mode0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
