@@ -460,7 +460,7 @@ proc draw_cs_pair {} {
     strap metal2 0.75 0 1.05 [expr {$vbcas_track + 0.25}]
     strap metal3 -3.3 0 -2.1 [expr {$vdd_track + 0.4}]
     cs_pair_via via2 -3.2 [expr {$vdd_track - 0.3}] -2.2 [expr {$vdd_track + 0.3}]
-    cs_pair_via via2 -0.3 [expr {[dict get $tracks vss] - 0.09}] 0.2 [expr {[dict get $tracks vss] + 0.09}]
+    cs_pair_via via2 -0.2 [expr {[dict get $tracks vss] - 0.2}] 0.2 [expr {[dict get $tracks vss] + 0.2}]
 
     # SOURCES
     set track_bottom [expr {$row_y - $row_half + 0.3}]
