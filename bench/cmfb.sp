@@ -8,6 +8,8 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
+* the DDA's own supply, whose current is that of its two tails
+vddcm vddcm 0 {vdd}
 iref vdd iref 100u
 
 * DIODE NODES
@@ -34,10 +36,11 @@ rgain1 gaindrv1 gain1 1k
 
 xload outp outn gain0 gain1 vdd 0 load
 
-xdut outp outn dp dn vcmfb vcmfb vbtail gain0 gain1 vdd 0 cmfb
+xdut outp outn dp dn vcmfb vcmfb vbtail gain0 gain1 vddcm 0 cmfb
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias
 
 .control
+* MODE 0
 op
 let offset_low = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
 let sink_low = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
@@ -50,8 +53,51 @@ op
 let offset_high = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
 let sink_high = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
 let vcmfb_high = v(vcmfb)
-print offset_high sink_high vcmfb_high
+let tail_ua = -1e6 * i(vddcm) / 2
+print offset_high sink_high vcmfb_high tail_ua
 let offset_mv = max(abs($offset_low), abs(offset_high))
 print offset_mv
+
+* MODE 1
+alterparam mode=1
+alterparam excess=0.2m
+reset
+op
+let offset_low = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_mode1_low = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_mode1_low = v(vcmfb)
+print sink_mode1_low vcmfb_mode1_low
+set offset_low = $&offset_low
+alterparam excess=0.6m
+reset
+op
+let offset_high = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_mode1_high = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_mode1_high = v(vcmfb)
+let tail_mode1_ua = -1e6 * i(vddcm) / 2
+print sink_mode1_high vcmfb_mode1_high tail_mode1_ua
+let offset_mode1_mv = max(abs($offset_low), abs(offset_high))
+print offset_mode1_mv
+
+* MODE 2
+alterparam mode=2
+alterparam excess=0.1m
+reset
+op
+let offset_low = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_mode2_low = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_mode2_low = v(vcmfb)
+print sink_mode2_low vcmfb_mode2_low
+set offset_low = $&offset_low
+alterparam excess=0.3m
+reset
+op
+let offset_high = 1000 * ((v(outp) + v(outn)) / 2 - (v(dp) + v(dn)) / 2)
+let sink_mode2_high = 1000 * (v(feed) - v(outp)) / @rfeedp[resistance]
+let vcmfb_mode2_high = v(vcmfb)
+let tail_mode2_ua = -1e6 * i(vddcm) / 2
+print sink_mode2_high vcmfb_mode2_high tail_mode2_ua
+let offset_mode2_mv = max(abs($offset_low), abs(offset_high))
+print offset_mode2_mv
 .endc
 .end
