@@ -23,14 +23,14 @@ xd3n m2 m2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * nfet alone each lose their drive, so the switch is a transmission gate, 3.4% of the branch
 * at worst (ss_hot).
 xra1 outp ra1 vss sky130_fd_pr__res_high_po w=1.41 l=2.05 m=1
-xsan ra1 m0b ra2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=330 ps=341 m=1
-xsap ra1 m0 ra2 vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=220 ps=231 m=1
+xsan ra1 m0b ra2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=317.4 ps=338.6 m=1
+xsap ra1 m0 ra2 vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=211.6 ps=232.8 m=1
 xra2 ra2 outn vss sky130_fd_pr__res_high_po w=1.41 l=2.05 m=1
 
 * BRANCH B, 3 KOHM IN MODES 2 AND 3
 xrb1 outp rb1 vss sky130_fd_pr__res_high_po w=1.41 l=5.31 m=1
-xsbn rb1 m2 rb2 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=165 ps=176 m=1
-xsbp rb1 m2b rb2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=110 ps=121 m=1
+xsbn rb1 m2 rb2 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=167.4 ps=178.6 m=1
+xsbp rb1 m2b rb2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=111.6 ps=122.8 m=1
 xrb2 rb2 outn vss sky130_fd_pr__res_high_po w=1.41 l=5.31 m=1
 
 .ends load
