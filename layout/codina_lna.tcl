@@ -99,6 +99,7 @@ set bias_channel {vss -139.0 vbcs -141.0 vbcas -142.5 vbsink -144.0 vbcg -145.5 
     vbtail -148.5 test -150.0 trim0 -151.5 trim1 -153.0 trim2 -154.5 trim3 -156.0 gain0 -157.5 gain1 -159.0}
 set ring_north 145.0
 set ring_south -266.0
+set ring_west -22.8
 set ring_east 594.0
 
 # A line that reaches the bias channel from above at x on layer, drops on metal2 to its track
@@ -140,7 +141,7 @@ proc draw_codina_lna {} {
     # FLOORPLAN
     # west to east: Cc and the CS pair, channel A, the CG pair, channel B, the mirror, the load
     # and the CM loop; bias to the south under a channel of its own lines
-    set west 0.0
+    set west $::ring_west
     set cs_x 258.7
     set cg_x 280.25
     set mirror_x 353.7
@@ -161,6 +162,9 @@ proc draw_codina_lna {} {
     set vss_a 260.0          ;# vss spine, metal4
     set ground_a 263.0       ;# the CG pair's vss up to metal4
     set vbcas_a 264.5        ;# metal2
+    set gain1_a 261.2        ;# metal2
+    set gain0_a 262.2        ;# metal2
+    set vdd_a 262.7          ;# the CS pair's vdd, metal3
     set test_a 265.6         ;# test, metal2
     set vbcs_a 266.7         ;# metal3
     set vbsink_a 270.0       ;# metal3
@@ -178,11 +182,11 @@ proc draw_codina_lna {} {
     foreach {net side} {inp -1 inn 1} {
         lassign [macro_pin cs $net] layer x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2}]
-        edge_port $net metal3 $west [expr {$y - 1.0}] 9.0 [expr {$y + 1.0}] [expr {$side < 0 ? 1 : 2}]
-        macro_stack 3 4 8.5 $y 0.6
-        strap metal4 8.0 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
-        macro_stack 4 5 10.0 $y
-        route metal5 2.0 [list 10.0 $y 10.0 [expr {$side * $input_y}] $input_a [expr {$side * $input_y}]]
+        edge_port $net metal3 $west [expr {$y - 1.0}] [expr {$west + 9.0}] [expr {$y + 1.0}] [expr {$side < 0 ? 1 : 2}]
+        macro_stack 3 4 [expr {$west + 8.5}] $y 0.6
+        strap metal4 [expr {$west + 8.0}] [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
+        macro_stack 4 5 [expr {$west + 10.0}] $y
+        route metal5 2.0 [list [expr {$west + 10.0}] $y [expr {$west + 10.0}] [expr {$side * $input_y}] $input_a [expr {$side * $input_y}]]
         macro_stack 4 5 $input_a [expr {$side * $input_y}]
         lassign [macro_centre cg $net] pad_x pad_y
         route metal4 1.0 [list $input_a [expr {$side * $input_y}] $input_a $pad_y $pad_x $pad_y]
@@ -267,9 +271,10 @@ proc draw_codina_lna {} {
     # CS AND CG BIAS, TEST, VSS
     # each line leaves its pin on its own layer and turns south in channel A (vbcg in channel
     # B) to the bias channel
-    # vbcas is a metal2 bar along the CS pair's east edge, tapped clear of the crowded axis
     lassign [macro_pin cs vbcas] - x1 y1 x2 y2
-    route metal2 0.6 [list $x1 -10.0 $vbcas_a -10.0 $vbcas_a $::channel_top]
+    set y [expr {($y1 + $y2) / 2}]
+    route metal2 [expr {$y2 - $y1}] [list $x1 $y $vbcas_a $y]
+    route metal2 0.6 [list $vbcas_a $y $vbcas_a $::channel_top]
     name_net vbcas metal2 $vbcas_a -20.0
     lassign [macro_pin cs vbcs] - x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
@@ -281,6 +286,24 @@ proc draw_codina_lna {} {
     route metal1 [expr {$y2 - $y1}] [list $x1 $y $test_a $y]
     macro_stack 1 2 $test_a $y
     route metal2 0.6 [list $test_a $y $test_a $::channel_top]
+
+    # The CS pair's gain lines turn south west of the other lines, the southern pin on the
+    # inner track. Its vdd feeds the dump diode, up to 6 mA in mode 2, so it runs 2 um wide on
+    # metal3 to the bias channel's edge and on metal5 to the bias cell's vdd line.
+    foreach {net track} [list gain1 $gain1_a gain0 $gain0_a] {
+        lassign [macro_pin cs $net] - x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2}]
+        route metal2 [expr {$y2 - $y1}] [list $x1 $y $track $y]
+        route metal2 0.3 [list $track $y $track $::channel_top]
+    }
+    lassign [macro_pin cs vdd] - x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    route metal3 [expr {$y2 - $y1}] [list $x1 $y $vdd_a $y]
+    route metal3 2.0 [list $vdd_a $y2 $vdd_a $::channel_top]
+    macro_stack 3 5 $vdd_a $::channel_top 1.2
+    lassign [macro_centre bias vdd] bias_vdd_x
+    route metal5 2.0 [list $vdd_a $::channel_top $bias_vdd_x $::channel_top]
+    name_net vdd metal3 $vdd_a -20.0
 
     lassign [macro_pin cs vss] - x1 y1 x2 y2
     strap metal3 $x1 $y1 [expr {$vss_a + 0.5}] $y2
@@ -332,9 +355,12 @@ proc draw_codina_lna {} {
         channel_port $net $port_x $index
     }
     # the gain lines run the whole channel, from the edge ports to each block that decodes them
-    foreach {net x port_x index} {gain0 339.5 137.0 13 gain1 338.5 140.0 14} {
+    foreach {net x port_x index} [list gain0 339.5 137.0 13 gain1 338.5 140.0 14 gain0 $gain0_a 137.0 0 \
+            gain1 $gain1_a 140.0 0] {
         channel_line $net metal2 $x $port_x
-        channel_port $net $port_x $index
+        if {$index} {
+            channel_port $net $port_x $index
+        }
     }
     channel_rise vss
     lassign [macro_pin bias iref] - x1 y1 x2 y2
@@ -361,15 +387,15 @@ proc draw_codina_lna {} {
     # RING
     # vss on metal4 under vdd on metal5, 4 um wide, 2 um inside the outline
     foreach {layer} {metal4 metal5} {
-        strap $layer 2.0 [expr {$::ring_south + 2.0}] 6.0 [expr {$::ring_north - 2.0}]
+        strap $layer [expr {$::ring_west + 2.0}] [expr {$::ring_south + 2.0}] [expr {$::ring_west + 6.0}] [expr {$::ring_north - 2.0}]
         strap $layer [expr {$::ring_east - 6.0}] [expr {$::ring_south + 2.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_north - 2.0}]
-        strap $layer 2.0 [expr {$::ring_south + 2.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_south + 6.0}]
-        strap $layer 2.0 [expr {$::ring_north - 6.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_north - 2.0}]
+        strap $layer [expr {$::ring_west + 2.0}] [expr {$::ring_south + 2.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_south + 6.0}]
+        strap $layer [expr {$::ring_west + 2.0}] [expr {$::ring_north - 6.0}] [expr {$::ring_east - 2.0}] [expr {$::ring_north - 2.0}]
     }
-    route metal4 1.0 [list $vss_a [dict get $::bias_channel vss] 4.0 [dict get $::bias_channel vss] \
+    route metal4 1.0 [list $vss_a [dict get $::bias_channel vss] [expr {$::ring_west + 4.0}] [dict get $::bias_channel vss] \
         [lindex [macro_centre bias vss] 0] [dict get $::bias_channel vss]]
-    edge_port vss metal4 2.0 [expr {$::ring_north - 6.0}] 6.0 [expr {$::ring_north - 2.0}] 6
-    edge_port vdd metal5 2.0 [expr {$::ring_north - 6.0}] 6.0 [expr {$::ring_north - 2.0}] 5
+    edge_port vss metal4 [expr {$::ring_west + 2.0}] [expr {$::ring_north - 6.0}] [expr {$::ring_west + 6.0}] [expr {$::ring_north - 2.0}] 6
+    edge_port vdd metal5 [expr {$::ring_west + 2.0}] [expr {$::ring_north - 6.0}] [expr {$::ring_west + 6.0}] [expr {$::ring_north - 2.0}] 5
 
     # the load's guard ring up to the north side of the ring
     lassign [macro_pin load vss] - x1 y1 x2 y2
@@ -378,7 +404,7 @@ proc draw_codina_lna {} {
     route metal4 1.0 [list $load_x 12.5 $load_x [expr {$::ring_north - 4.0}]]
 
     # OUTLINE
-    property FIXED_BBOX "0 [um $::ring_south] [um $::ring_east] [um $::ring_north]"
+    property FIXED_BBOX "[um $::ring_west] [um $::ring_south] [um $::ring_east] [um $::ring_north]"
     refresh_cells
     write_cell codina_lna
     lef write [file join $::output_dir codina_lna.lef] -hide
