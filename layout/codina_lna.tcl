@@ -100,7 +100,7 @@ set bias_channel {vss -139.0 vbcs -141.0 vbcas -142.5 vbsink -144.0 vbcg -145.5 
 set ring_north 145.0
 set ring_south -266.0
 set ring_west -22.8
-set ring_east 594.0
+set ring_east 624.0
 
 # A line that reaches the bias channel from above at x on layer, drops on metal2 to its track
 # and runs along it on metal3 to x2
@@ -145,8 +145,8 @@ proc draw_codina_lna {} {
     set cs_x 258.7
     set cg_x 280.25
     set mirror_x 353.7
-    set load_x 500.0
-    set cmfb_x 543.5
+    set load_x 511.0
+    set cmfb_x 573.5
     set placement [list \
         cs_pair 270 $cs_x 0 cs \
         cg_pair 90v $cg_x 0 cg \
@@ -226,13 +226,14 @@ proc draw_codina_lna {} {
     # CM LOOP
     # the output bus turns out to the DDA's output pins; the diode nodes come from the mirror's
     # straps, over the mirror on metal5 and past its vdd strap on metal4
-    set sense_x 497.0
+    set sense_x 532.0          ;# dp and dn legs, metal4
+    set out_x 536.0            ;# outp and outn legs, metal5
     foreach {net side port} {outn -1 dn outp 1 dp} {
         lassign [macro_centre cm $net] pin_x pin_y
-        route metal5 3.0 [list [expr {$load_x + 4.0}] [expr {$side * $output_y}] [expr {$sense_x + 10.0}] [expr {$side * $output_y}]]
-        route metal5 2.0 [list [expr {$sense_x + 10.0}] [expr {$side * $output_y}] [expr {$sense_x + 10.0}] $pin_y]
-        macro_stack 3 5 [expr {$sense_x + 10.0}] $pin_y
-        route metal3 0.6 [list [expr {$sense_x + 10.0}] $pin_y $pin_x $pin_y]
+        route metal5 3.0 [list [expr {$load_x + 4.0}] [expr {$side * $output_y}] $out_x [expr {$side * $output_y}]]
+        route metal5 2.0 [list $out_x [expr {$side * $output_y}] $out_x $pin_y]
+        macro_stack 3 5 $out_x $pin_y
+        route metal3 0.6 [list $out_x $pin_y $pin_x $pin_y]
     }
     foreach {net side port} {dp -1 dp dn 1 dn} {
         lassign [macro_centre mir $net] strap_x strap_y
@@ -249,6 +250,12 @@ proc draw_codina_lna {} {
     route metal3 0.6 [list $x $y $x $::channel_top]
     set vbtail_x $x
     name_net vbtail metal3 $x [expr {$y - 5.0}]
+    set cmfb_gain {}
+    foreach net {gain1 gain0} {
+        lassign [macro_centre cm $net] x y
+        route metal3 0.6 [list $x $y $x $::channel_top]
+        dict set cmfb_gain $net $x
+    }
     # supplies to the east side of the ring, on metal4 under the output pins' route
     lassign [macro_centre cm vss] x y
     route metal3 0.6 [list $x $y $x -60.0]
@@ -262,7 +269,7 @@ proc draw_codina_lna {} {
     # output pins on the east edge, over the CM loop on metal5
     foreach {net side index} {outn -1 4 outp 1 3} {
         set y [expr {$side * 38.0}]
-        route metal5 2.0 [list [expr {$sense_x + 10.0}] [expr {$side * $output_y}] [expr {$sense_x + 10.0}] $y \
+        route metal5 2.0 [list $out_x [expr {$side * $output_y}] $out_x $y \
             [expr {$::ring_east - 10.0}] $y]
         macro_stack 3 5 [expr {$::ring_east - 10.0}] $y
         edge_port $net metal3 [expr {$::ring_east - 10.0}] [expr {$y - 1.0}] $::ring_east [expr {$y + 1.0}] $index
@@ -355,9 +362,10 @@ proc draw_codina_lna {} {
         channel_port $net $port_x $index
     }
     # the gain lines run the whole channel, from the edge ports to each block that decodes them
-    foreach {net x port_x index} [list gain0 339.5 137.0 13 gain1 338.5 140.0 14 gain0 $gain0_a 137.0 0 \
-            gain1 $gain1_a 140.0 0] {
-        channel_line $net metal2 $x $port_x
+    foreach {net layer x port_x index} [list gain0 metal2 339.5 137.0 13 gain1 metal2 338.5 140.0 14 \
+            gain0 metal2 $gain0_a 137.0 0 gain1 metal2 $gain1_a 140.0 0 \
+            gain0 metal3 [dict get $cmfb_gain gain0] 137.0 0 gain1 metal3 [dict get $cmfb_gain gain1] 140.0 0] {
+        channel_line $net $layer $x $port_x
         if {$index} {
             channel_port $net $port_x $index
         }

@@ -275,3 +275,47 @@ Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in
 - bias, LVS: the lone 30 um unit of xcsh did not reach its metal4 bar, since the generator draws a lone unit's top plate 1 um short of the row's pitch. The top-plate stubs reach 1.1 um down in every MIM array.
 - bias, LVS: the first start-up device, an nfet drawn in the reference row, had its source on the iref track, so rb lost a device (`signoff run signoff/bias.toml`). It was replaced by the pfet of the power-up entry above, drawn at the east end of the PMOS row.
 
+
+## Gain modes: outputs below the level the plan assumed
+
+- Failed: the first cut of the load's mode switches was a pfet with its gate at vss, which the plan sized for outputs at 1.0 to 1.2 V. On the whole LNA on schematic cells the outputs sit at the diode level: 0.66 V at ss_cold, 0.87 V at ss_hot, 0.94 V at tt and 1.0 V at ff_hot (operating point at code 8). A pfet alone there is off at ss_cold and an nfet alone nearly off at ff_hot. The DDA's tail switches met the same with vbtail at 0.48 to 0.71 V.
+- Cause: the output common mode follows dp through the CM loop, and dp sits a Vsg of the diode below vdd less the shift, not near 1.1 V.
+- Fix: each load branch switch is a transmission gate, and each DDA tail group's gate is passed from vbtail by an nfet with a pfet pull-up to vdd (`signoff sim signoff/codina.toml ac --corner CORNER --schematic` at the five corners, and a scratch deck of one branch).
+
+## Load testbench with its outputs at 0 V
+
+- Failed: bench/load.sp held the outputs at 0 V through 1 Gohm, where the mode switches would be judged at a level that never occurs. A first fix that let them follow a mirror diode node through 1 Gohm sat 55 mV low at ff_hot through junction leakage.
+- Fix: the outputs follow the diode level of a mirror and bias cell through 10 Mohm a side (`signoff sim signoff/load.toml load --corner ff_hot --schematic`).
+
+## CM loop in mode 2 without tail scaling
+
+- Failed: 40.0 deg at ss_cold, code 0, against 45 deg, with the mirror cut to 8 fixed units and the CS cascode to a quarter (scratch copies of the cells, `cmloop` on schematic cells).
+- Cause: fewer output units raise the outputs' CM resistance, and the loop's unity-gain frequency rose to 94 MHz while its output pole fell.
+- Fix: the DDA's tail is eight unit fingers in groups of 1, 2 and 5, switched at their gates to 3/8 and 1/8 of the mode-0 current in modes 1 and 2, which gave 73.8 deg in the same runs.
+
+## CS split off its ratio with the outputs at a fixed level
+
+- Failed: with a 300 um dump diode the cs_pair's split was 0.539 in mode 1 and 0.287 in mode 2 at ss_cold, and for every diode from 300 to 700 um mode 2 stayed at 0.274 or above, with the outputs held at 0.85 V (`signoff sim signoff/cs_pair.toml cs_pair --corner ss_cold --schematic`).
+- Cause: the dump sits a PMOS Vsg below vdd and moves 0.6 to 1.0 V over the corners, and the cascode's output conductance at l = 0.15 turns a Vds gap between the two devices of a segment into about 3% of ratio per 0.1 V. In the LNA the outputs move with the same kind of PMOS level.
+- Fix: a 600 um dump diode, and the cell's split rows hold the outputs at the level of one mirror diode unit with its shift, which the LNA's outputs follow. The splits are then 0.4885 to 0.4935 and 0.2477 to 0.2496 (`signoff run signoff/cs_pair.toml`).
+
+## Mirror taller with the fixed units split
+
+- Failed: with one track list for every row of the array, the fixed groups of 15, 8 and 7 units added eleven tracks a row, and the mirror grew from 146.05 to 181.25 um tall, 49,525 um2 (`signoff run signoff/mirror.toml`, figure mirror.area_um2). A metal3 sliver then formed at the edge of Cb's bottom plate.
+- Cause: every group had units in every row, so every row carried every group's nets.
+- Fix: each row of the map has its own track list. The 15 units and the diodes span all three rows, the 8 units and the trim groups of 2 and 8 the outer rows, the 7 units and the groups of 1 and 4 the middle one, each group's centroid on the array's centre. No row needs more than its former 41 tracks, so the cell keeps 39,907 um2, and the wiring on gp and dp rose by under 1 fF (`signoff extract signoff/mirror.toml mirror`). The groups of 8 and 7 cancel linear gradients but not second-order ones across the rows.
+
+## Mode-0 gain lost to the load's off switches
+
+- Failed: with transmission gates of 300 + 200 um and 150 + 100 um, the minimum gain in mode 0 fell from 16.21 to 15.56 dB at tt and from 14.74 to 14.15 dB at ff_hot (`signoff sim signoff/codina.toml ac --corner CORNER --schematic`).
+- Cause: an off switch's junction capacitance hangs on each output through half of its branch, about 0.75 kohm, which makes a pole near 500 MHz in mode 0.
+- Fix: gates of about a quarter of that width, their on-resistance counted in each branch's value.
+
+## Layout slips of the gain-mode cells
+
+Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in the drawing.
+
+- load, DRC: 40 via.4a errors where the tied decode devices had via1 on their rings with no metal1 pad under it.
+- cmfb, DRC: metal3 spacing of 0.27 um between the band vias of the 1 um tail switches, whose bands sat 0.6 um apart. The band vias of narrow devices now sit 0.35 um either side of the centre.
+- cmfb, LVS: the tied nfets of the decode had no riser from their rings to the vss line, so their sources reached vss only through the substrate.
+- cs_pair, LVS: the decode band's vss track met the vss line through a via2 of 0.18 um, below the minimum, so no cut was written and the band's devices reached vss only through the substrate.
