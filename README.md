@@ -19,6 +19,17 @@ The mirror's gates do not sit on the diode nodes. Each gate line hangs Vshift (0
                           load RL across outp,outn         DDA: (outp+outn) vs (dp+dn)
 ```
 
+## Gain modes
+
+A tuner's AGC lowers the front end's gain on strong channels before the mixer clips, through two static pins. Modes 1 and 2 scale both paths after their transconductors by a half and a quarter, so the cancelling condition holds in every mode with the code that the production trim picks in mode 0. In the mirror, the 30 fixed output units split into groups of 15, 8 and 7 (mode 1 keeps the 15, mode 2 the 8), and the trim code shifts right by one bit a step on the trim groups, so N is (15 + code/2)/12 in mode 1 and (8 + code/4)/12 in mode 2, each quotient rounded down. In the CS pair, each cascode is four segments on M2's drain, each with an output device and a dump device, and modes 1 and 2 send two and one segment to the output and the rest to a dump node held by a PMOS diode near the outputs' level. M2's current and drain voltage, and so the pin capacitance and S11, do not move. Two switched res_high_po branches in the load stand in for the output conductance of the units that are off, and the DDA's tail falls to 3/8 and 1/8 of its units, which keeps the CM loop's margin. Each block decodes the pins with a few static CMOS gates. Mode 3 acts exactly as mode 2 until the bypass attenuator exists.
+
+| gain1 | gain0 | Mode | Fixed units | Trim groups 1, 2, 4, 8 take | CS segments to the output | Load branches |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0, full gain | 30 | trim0, trim1, trim2, trim3 | 4 | none |
+| 0 | 1 | 1 | 15 | trim1, trim2, trim3, off | 2 | A |
+| 1 | 0 | 2 | 8 | trim2, trim3, off, off | 1 | A and B |
+| 1 | 1 | 3, as 2 | 8 | trim2, trim3, off, off | 1 | A and B |
+
 A behavioural model in Verilog-A (model/codina.va, one side at one trim code, and model/codina.spice, the macro with its pins) gives the gain, noise and second- and third-order distortion at each code. The model bench fits its parameters to block simulations at each corner and holds the model to the transistor LNA at 500 MHz at all 16 codes. The datasheet is doc/datasheet.md, and the long records that use the model are in doc/records.md.
 
 The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its LEF abstract for the tuner chip's floorplan. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from a hierarchical extraction of the drawn macro.
@@ -33,6 +44,7 @@ The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its 
 | iref | in | 100 uA reference current sunk by the macro |
 | trim0..trim3 | in | trim code, trim3 is the MSB, high is 1 |
 | test | in | high switches the CS gates to their bias, which silences the CS path |
+| gain0, gain1 | in | gain mode, 2 gain1 + gain0, high is 1: 0 full gain, 1 and 2 about 6 and 12 dB lower; 3 acts as 2 until the bypass exists |
 
 ## Results
 
@@ -103,10 +115,10 @@ On a fresh machine of this project's kind (ngspice, Magic, Netgen, KLayout, Open
 
 | Purpose | Command |
 |---|---|
-| Main job: draw and extract the macro, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make` |
+| Main job: draw and extract the macro, then every bench at the typical corner, one table | `apt-get install -y make tcl tcllib && make -j8` |
 | Tests: unit tests, then the whole sign-off | `bash .ci/run` |
 
-`make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, and `make signoff` only the sign-off. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 17 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
+`make -j8` runs each bench as a job of its own and prints a bench's line as it ends. `make CORNER=ss_hot` runs the main job at another corner. `make unit` runs only the Tcl tests, two of which read the drawn macro (its LEF through OpenROAD, and its netlists), so it follows `make extract`. `make signoff` runs every configuration and fails at the end if any of them failed. `make model` compiles the Verilog-A model with OpenVAF to `build/model/codina.osdi`. Outside CI, `make records` writes `doc/records.md` from the model (about 17 minutes on 8 cores), `make datasheet` runs the ac, noise and trim benches at the five corners and writes `doc/datasheet.md` and its plots from them and from the last `make signoff`, `make noise-breakdown` writes `doc/noise_breakdown.md`, `make crossings` writes `doc/crossings.md`, and `make pictures` writes the layout PNGs in `doc/` with `$PYTHON_EXE` and its klayout module. The datasheet's plots need matplotlib for `python3` (`python3 -m pip install matplotlib`), or another interpreter given as `PLOT_PYTHON`.
 
 ## Sign-off
 
