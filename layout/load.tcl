@@ -1,9 +1,12 @@
 # LOAD
 # RL stands at the origin, outp at its top head and outn at its bottom, with its guard ring on
-# vss. The decode lies in one row west of it and the two branches' transmission gates east of
-# it, each branch's resistor halves above and below its gate. Every net leaves its device on a
-# metal2 riser and runs on a metal3 track, outp and the gate lines to the north, outn and the
-# supplies to the south.
+# vss. Branch A's transmission gate stands east of it and branch B's west, nfets nearest RL,
+# each branch's resistor halves above and below the gap between its two devices. The decode lies
+# under the branches, each gate's pfet over its nfet. Every net leaves its device on a metal2
+# riser and runs on a metal3 track: the switches' gates and rings go down to the tracks under
+# the branches, and the decode's outputs to the tracks between its rows. Links in the gaps
+# between the decode's columns join the two groups. Nothing stands north of RL, where the macro
+# takes vss up from the ring's top line.
 
 # A MOS with gate rows at both ends of the fingers joined by a bar over the ring's left side, and
 # strips of parity upper on a metal2 band along the top. With contact, the ring's right side
@@ -58,45 +61,49 @@ proc load_tap {x y track} {
 proc draw_load {} {
     # DEVICE SIZES
     set rl_length 8.5           ;# xrl, w 1.41
-    set a_length 2.05           ;# xra1 xra2, w 1.41
-    set b_length 5.31           ;# xrb1 xrb2, w 1.41
-    set a_nfet 300              ;# xsan, 30 fingers
-    set a_pfet 200              ;# xsap, 20 fingers
-    set b_nfet 150              ;# xsbn, 30 fingers
-    set b_pfet 100              ;# xsbp, 20 fingers
+    set a_length 5.1            ;# xra1 xra2, w 1.41
+    set b_length 1.9            ;# xrb1 xrb2, w 1.41
+    set a_nfet 76               ;# xsan, 8 fingers
+    set a_pfet 50               ;# xsap, 5 fingers
+    set b_nfet 38               ;# xsbn, 4 fingers
+    set b_pfet 27               ;# xsbp, 3 fingers
     set gap 2.5                 ;# between ring centre lines
+    set bar 8.0                 ;# inner heads of the halves, above and below the gates
+    set feed 5.6                ;# RL's heads
+    set band_reach 3.75         ;# band risers of the switches, inside every band
 
     # TRACKS
-    set tracks [dict create outp 13.5 m0 14.7 m0b 15.9 m2 17.1 m2b 18.3 gain0 19.5 gain1 20.7 \
-        outn -13.5 vss -14.7 vdd -15.9 d0 -17.1]
-    set a_bar 8.0               ;# ra1 and, mirrored, ra2
-    set b_bar 5.5               ;# rb1 and rb2
+    # under the branches, between the decode's rows and under its nfet row; a switch gate line
+    # has a track in each of the first two groups
+    set tracks [dict create m2b -17.0 m2 -18.2 m0b -19.4 m0 -20.6 vss -21.8 vdd -23.0 \
+        d0 -29.0 m0_decode -30.2 m0b_decode -31.4 m2b_decode -32.6 m2_decode -33.8 \
+        gain0 -35.0 gain1 -36.2 vss_decode -41.2]
+    set pfet_row -26.0
+    set nfet_row -38.7
+    set south -42.0
 
     # CHILD CELLS
-    # rows: name cell generator width fingers upper band contact tie, then its nets as top band,
-    # bottom band, gate, and the ring's net where it has a riser of its own
-    set decode {
-        xd0pa load_dp sky130_fd_pr__pfet_01v8 2 1 0 0.8 1 1 {{} d0 gain0 vdd}
-        xd0pb load_dp_ring sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 0 {m0 d0 gain1 vdd}
-        xd0na load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1 {m0 vss gain0 {}}
-        xd0nb load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1 {m0 vss gain1 {}}
-        xd1p load_ip sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 1 {m0b vdd m0 {}}
-        xd1n load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1 {m0b vss m0 {}}
-        xd2p load_ip sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 1 {m2b vdd gain1 {}}
-        xd2n load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1 {m2b vss gain1 {}}
-        xd3p load_ip sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 1 {m2 vdd m2b {}}
-        xd3n load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1 {m2 vss m2b {}}
-    }
+    # switches: name cell generator width fingers, then its nets as top band, bottom band, gate
+    # and ring
     set switches [list \
-        xsan load_an sky130_fd_pr__nfet_01v8 $a_nfet 30 1 2.0 1 0 {ra1 ra2 m0b vss} \
-        xsap load_ap sky130_fd_pr__pfet_01v8 $a_pfet 20 1 2.0 1 0 {ra1 ra2 m0 vdd} \
-        xsbp load_bp sky130_fd_pr__pfet_01v8 $b_pfet 20 1 2.0 1 0 {rb1 rb2 m2b vdd} \
-        xsbn load_bn sky130_fd_pr__nfet_01v8 $b_nfet 30 1 2.0 1 0 {rb1 rb2 m2 vss}]
+        xsan load_an sky130_fd_pr__nfet_01v8 $a_nfet 8 {ra1 ra2 m0b vss} \
+        xsap load_ap sky130_fd_pr__pfet_01v8 $a_pfet 5 {ra1 ra2 m0 vdd} \
+        xsbp load_bp sky130_fd_pr__pfet_01v8 $b_pfet 3 {rb1 rb2 m2b vdd} \
+        xsbn load_bn sky130_fd_pr__nfet_01v8 $b_nfet 4 {rb1 rb2 m2 vss}]
     set shapes [dict create]
-    foreach {name cell generator width fingers upper band contact tie nets} [concat $decode $switches] {
-        if {![dict exists $shapes $cell]} {
-            dict set shapes $cell [load_mos $cell $generator $width $fingers $upper $band $contact $tie]
-        }
+    foreach {name cell generator width fingers nets} $switches {
+        dict set shapes $cell [load_mos $cell $generator $width $fingers 1 2.0 1 0]
+    }
+    # decode: one column a gate, its pfet over its nfet; pfet sources on top, nfet sources below
+    dict set shapes load_dp [load_mos load_dp sky130_fd_pr__pfet_01v8 2 1 0 0.8 1 1]
+    dict set shapes load_dp_ring [load_mos load_dp_ring sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 0]
+    dict set shapes load_dn [load_mos load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1]
+    set decode {
+        load_dp {vdd d0 gain0 {}} load_dn {m0_decode vss_decode gain0 {}}
+        load_dp_ring {m0 d0 gain1 vdd} load_dn {m0_decode vss_decode gain1 {}}
+        load_dp {vdd m0b_decode m0_decode {}} load_dn {m0b_decode vss_decode m0_decode {}}
+        load_dp {vdd m2b_decode gain1 {}} load_dn {m2b_decode vss_decode gain1 {}}
+        load_dp {vdd m2_decode m2b_decode {}} load_dn {m2_decode vss_decode m2b_decode {}}
     }
     part load_half_a sky130_fd_pr__res_high_po_1p41 [list l $a_length guard 0]
     part load_half_b sky130_fd_pr__res_high_po_1p41 [list l $b_length guard 0]
@@ -111,61 +118,91 @@ proc draw_load {} {
     set rl_ring 1.27
     # Each head comes up to a metal2 pad: Magic's hierarchical extraction joins the macro's
     # straps to plain metal, not to metal drawn over a child's contact array.
-    foreach {y net} {5.6 outp -5.6 outn} {
+    foreach y [list $feed -$feed] {
         via_at via1 0 $y
         strap metal2 -0.6 [expr {$y - 0.6}] 0.6 [expr {$y + 0.6}]
-        load_riser 0 $y [dict get $tracks $net]
+        cmfb_stack 0 $y 2 3
     }
     load_tap -0.9 -6.9 [dict get $tracks vss]
 
-    # PLACEMENT
-    # decode westwards from RL, switches eastwards
-    set x [expr {-$rl_ring - $gap}]
-    set west 0
-    foreach {name cell generator width fingers upper band contact tie nets} [lreverse_rows $decode 10] {
-        set ring [dict get $shapes $cell ring_x]
-        set x [expr {$x - $ring}]
-        place $cell $x 0
-        load_terminals $x [dict get $shapes $cell] $nets $tracks
-        set west [expr {$x - $ring}]
-        set x [expr {$x - $ring - $gap}]
-    }
-    set x [expr {$rl_ring + $gap}]
-    set centres [dict create]
-    foreach {name cell generator width fingers upper band contact tie nets} $switches {
-        set ring [dict get $shapes $cell ring_x]
-        set x [expr {$x + $ring}]
-        place $cell $x 0
-        dict set centres $name $x
-        load_terminals $x [dict get $shapes $cell] $nets $tracks
-        set east [expr {$x + $ring}]
-        set x [expr {$x + $ring + $gap}]
-    }
-
     # BRANCHES
-    # each gate's bands meet on metal3 bars, and the halves stand in the gap between its devices
-    foreach {nfet pfet bar head part} [list xsan xsap $a_bar $a_head load_half_a xsbn xsbp $b_bar $b_head load_half_b] {
-        set x1 [dict get $centres $nfet]
-        set x2 [dict get $centres $pfet]
-        set middle [expr {($x1 + $x2) / 2 + ($x1 < $x2 ? 1 : -1) * ([dict get $shapes [load_cell_of $switches $nfet] ring_x] - [dict get $shapes [load_cell_of $switches $pfet] ring_x]) / 2}]
-        foreach side {1 -1} net {outp outn} {
+    # A east of RL and B west of it, the nfets beside RL; each column's halves stand above and
+    # below the gap between its two devices
+    set ring_an [dict get $shapes load_an ring_x]
+    set ring_ap [dict get $shapes load_ap ring_x]
+    set ring_bn [dict get $shapes load_bn ring_x]
+    set ring_bp [dict get $shapes load_bp ring_x]
+    set x_an [expr {$rl_ring + $gap + $ring_an}]
+    set x_ap [expr {$x_an + $ring_an + $gap + $ring_ap}]
+    set x_bn [expr {-$rl_ring - $gap - $ring_bn}]
+    set x_bp [expr {$x_bn - $ring_bn - $gap - $ring_bp}]
+    set centres [dict create xsan $x_an xsap $x_ap xsbn $x_bn xsbp $x_bp]
+    foreach {name cell generator width fingers nets} $switches {
+        set x [dict get $centres $name]
+        place $cell $x 0
+        load_terminals $x 0 [dict get $shapes $cell] $nets $tracks
+    }
+    set columns [list \
+        $x_an $x_ap [expr {$x_an + $ring_an + $gap / 2}] $a_head load_half_a \
+        $x_bp $x_bn [expr {$x_bp + $ring_bp + $gap / 2}] $b_head load_half_b]
+    foreach {left right middle head part} $columns {
+        # the output line runs beside the halves, clear of the left device's ring riser
+        set line [expr {$middle - $gap / 2 + 0.6}]
+        foreach side {1 -1} {
+            # bands to the inner head
             set y [expr {$side * $bar}]
-            strap metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.25}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.25}]
-            foreach device [list $x1 $x2] {
-                set band [expr {$side * ([dict get $shapes [load_cell_of $switches $nfet] half] - 1.0)}]
-                load_riser $device $band $y
+            strap metal3 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {$right + 0.25}] [expr {$y + 0.25}]
+            foreach device [list $left $right] {
+                load_riser $device [expr {$side * $band_reach}] $y
             }
             place $part $middle [expr {$side * ($bar + $head)}]
             cmfb_stack $middle $y 1 3
+
+            # outer head to RL's head
             set outer [expr {$side * ($bar + 2 * $head)}]
             cmfb_stack $middle $outer 1 2
-            load_riser $middle $outer [dict get $tracks $net]
+            strap metal2 [expr {$line - 0.15}] [expr {$outer - 0.25}] $middle [expr {$outer + 0.25}]
+            strap metal2 [expr {$line - 0.15}] [expr {min($outer, $side * $feed)}] [expr {$line + 0.15}] \
+                [expr {max($outer, $side * $feed)}]
+            cmfb_stack $line [expr {$side * $feed}] 2 3
+            strap metal3 [expr {min(0, $line)}] [expr {$side * $feed - 0.3}] [expr {max(0, $line)}] \
+                [expr {$side * $feed + 0.3}]
+        }
+    }
+
+    # DECODE
+    # gate lines run from the pfet's gate to the nfet's; the links between the two track groups
+    # and to the south edge pass in the gaps between the columns
+    set pitch [expr {2 * [dict get $shapes load_dp ring_x] + $gap}]
+    set x [expr {1.5 - 2 * $pitch}]
+    set gates {}
+    foreach {pcell pnets ncell nnets} $decode {
+        place $pcell $x $pfet_row
+        place $ncell $x $nfet_row
+        load_terminals $x $pfet_row [dict get $shapes $pcell] $pnets $tracks
+        load_terminals $x $nfet_row [dict get $shapes $ncell] $nnets $tracks
+        set gate_x [expr {$x - [dict get $shapes $pcell ring_x]}]
+        strap metal2 [expr {$gate_x - 0.15}] $nfet_row [expr {$gate_x + 0.15}] $pfet_row
+        lappend gates $gate_x
+        set x [expr {$x + $pitch}]
+    }
+    # each link clear of the risers that come down from the branches
+    set links {vdd -8.5 m2b -4.8 m2 -0.1 m0b 2.9 m0 7.4 vss 12.5}
+    foreach {net x} $links {
+        if {$net eq "vdd"} {
+            set end $south
+        } else {
+            set end [dict get $tracks ${net}_decode]
+        }
+        load_riser $x $end [dict get $tracks $net]
+        if {$net ne "vdd"} {
+            cmfb_stack $x $end 2 3
         }
     }
 
     # TRACKS
-    set west [expr {$west - 1.5}]
-    set east [expr {$east + 1.0}]
+    set west [expr {$x_bp - [dict get $shapes load_bp ring_x] - 0.5}]
+    set east [expr {$x_ap + [dict get $shapes load_ap ring_x] + 0.5}]
     dict for {net y} $tracks {
         strap metal3 $west [expr {$y - 0.3}] $east [expr {$y + 0.3}]
     }
@@ -174,41 +211,28 @@ proc draw_load {} {
     pin outp metal1 -0.6 5.0 0.6 6.2
     pin outn metal1 -0.6 -6.2 0.6 -5.0
     pin vss metal1 -1.2 6.8 1.2 7.0
-    foreach net {gain0 gain1 vdd} {
-        set y [dict get $tracks $net]
-        pin $net metal3 $west [expr {$y - 0.3}] [expr {$west + 1.0}] [expr {$y + 0.3}]
+    foreach {net x} [list vdd -8.5 gain0 [lindex $gates 0] gain1 [lindex $gates 1]] {
+        strap metal2 [expr {$x - 0.15}] $south [expr {$x + 0.15}] $nfet_row
+        pin $net metal2 [expr {$x - 0.3}] $south [expr {$x + 0.3}] [expr {$south + 0.6}]
     }
     write_cell load
 }
 
-# Rows of a flat list of count fields each, last row first
-proc lreverse_rows {rows count} {
-    set reversed {}
-    for {set start [expr {[llength $rows] - $count}]} {$start >= 0} {incr start -$count} {
-        lappend reversed {*}[lrange $rows $start [expr {$start + $count - 1}]]
-    }
-    return $reversed
-}
-
-proc load_cell_of {rows name} {
-    return [lindex $rows [expr {[lsearch -exact $rows $name] + 1}]]
-}
-
-# Risers of one device at x: top band north, bottom band south, the gate bar and the ring side
-# to their tracks on either side
-proc load_terminals {x shape nets tracks} {
+# Risers of one device at (x, y): top band north, bottom band south, the gate bar and the ring
+# side to their tracks on either side
+proc load_terminals {x y shape nets tracks} {
     lassign $nets top bottom gate ring
     set half [dict get $shape half]
     set ring_x [dict get $shape ring_x]
     set reach [expr {min($half, 1.0)}]
     if {[dict exists $tracks $top]} {
-        load_riser $x [expr {$half - $reach / 2}] [dict get $tracks $top]
+        load_riser $x [expr {$y + $half - $reach / 2}] [dict get $tracks $top]
     }
     if {[dict exists $tracks $bottom]} {
-        load_riser $x [expr {$reach / 2 - $half}] [dict get $tracks $bottom]
+        load_riser $x [expr {$y + $reach / 2 - $half}] [dict get $tracks $bottom]
     }
-    load_tap [expr {$x - $ring_x}] 0 [dict get $tracks $gate]
+    load_tap [expr {$x - $ring_x}] $y [dict get $tracks $gate]
     if {$ring ne ""} {
-        load_tap [expr {$x + $ring_x}] [expr {-min($half, 0.6)}] [dict get $tracks $ring]
+        load_tap [expr {$x + $ring_x}] [expr {$y - min($half, 0.6)}] [dict get $tracks $ring]
     }
 }
