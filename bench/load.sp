@@ -10,7 +10,7 @@ cmixn outn 0 1p
 
 * OUTPUT LEVEL
 * The mode switches conduct according to the level at which the outputs sit, which is the
-* mirror diode's, from 0.66 V at ss_cold to 1.0 V at ff_hot. The outputs follow the diode node
+* mirror diode's, from 0.64 V at ss_cold to 0.99 V at ff_hot. The outputs follow the diode node
 * of a mirror that carries the CG current.
 iref vdd iref 100u
 xbias iref vbsink vbshift vbcg vbcs vbcas vbtail vdd 0 bias

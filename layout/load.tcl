@@ -213,6 +213,7 @@ proc draw_load {} {
     pin vss metal1 -1.2 6.8 1.2 7.0
     foreach {net x} [list vdd -8.5 gain0 [lindex $gates 0] gain1 [lindex $gates 1]] {
         strap metal2 [expr {$x - 0.15}] $south [expr {$x + 0.15}] $nfet_row
+        strap metal2 [expr {$x - 0.3}] $south [expr {$x + 0.3}] [expr {$south + 0.6}]
         pin $net metal2 [expr {$x - 0.3}] $south [expr {$x + 0.3}] [expr {$south + 0.6}]
     }
     write_cell load
