@@ -1,8 +1,8 @@
 # BIAS
-# The decoupling capacitors stand along the south side, each under its own line. Above them lie,
-# from the south, the resistors laid along x, a vss rail on metal1, the nfet replicas, a channel of
-# metal3 tracks, and the row of pfet copies of vbtail under the vdd rail. Each line leaves north on
-# a metal4 strap that starts at its capacitor's top plates.
+# The decoupling capacitors stand in one row along the south side. Above them lie, from the south,
+# the resistors laid along x, a vss rail on metal1, the nfet replicas, a channel of metal3 tracks,
+# and the row of pfet copies of vbtail under the vdd rail. Each line leaves north on a metal4 strap
+# that starts at its capacitor's top plates, but for vbcg and vbtail, which start at their tracks.
 
 # An nfet or pfet in its guard ring. Strips of parity upper are strapped on metal2 along the top of
 # the fingers and the others along the bottom, every gate contact is tied to a metal1 bar over the
@@ -127,19 +127,19 @@ proc draw_bias {} {
     set rsh_length 4.4
     set rfs_width 0.35      ;# sink gate filter xrfs
     set rfs_length 10
-    set c70_side 24.6       ;# xccg, xccs and xcca, eight units each
+    set line_side 24.6      ;# xccg and xcca, four units each, and xccs, two
     set cfs_side 24.9       ;# xcfs, four units
     set csh_side 30         ;# xcsh, one unit
 
     # FLOOR PLAN
-    set cap_top 54.0
-    set resistor_y 57.5
-    set rail_y 59.5
-    set nfet_y 67.0
-    set pfet_y 88.1
-    set vdd_y 94.8
-    set top 97.0
-    set bias_tracks [dict create iref 74 rb 75 vbcg 76 vbtail 77 vbcs 78 csr 79 vbcas 80 vbshift 81]
+    set cap_top 28.0
+    set resistor_y 31.5
+    set rail_y 33.5
+    set nfet_y 41.0
+    set pfet_y 62.1
+    set vdd_y 68.8
+    set top 71.0
+    set bias_tracks [dict create iref 48 rb 49 vbcg 50 vbtail 51 vbcs 52 csr 53 vbcas 54 vbshift 55]
     set bias_reach [dict create]
 
     # PARTS
@@ -161,30 +161,35 @@ proc draw_bias {} {
     dict set resistors bias_shift_degeneration [bias_res bias_shift_degeneration $rs_width $rsh_length 1]
     dict set resistors bias_filter [bias_res bias_filter $rfs_width $rfs_length 0]
     set caps [dict create]
-    dict set caps bias_line_cap [bias_cap bias_line_cap $c70_side 4 2]
-    dict set caps bias_sink_cap [bias_cap bias_sink_cap $cfs_side 2 2]
+    dict set caps bias_pair_cap [bias_cap bias_pair_cap $line_side 2 1]
+    dict set caps bias_quad_cap [bias_cap bias_quad_cap $line_side 4 1]
+    dict set caps bias_sink_cap [bias_cap bias_sink_cap $cfs_side 4 1]
     dict set caps bias_shift_cap [bias_cap bias_shift_cap $csh_side 1 1]
 
     load bias -silent
 
     # CAPACITORS
-    # west to east: xcfs, xccg, xccs, xcca, xcsh; the gaps carry iref south and vss north
-    set x 1.0
-    set gaps {}
-    foreach {cell gap} {bias_sink_cap 6.0 bias_line_cap 6.0 bias_line_cap 3.0 bias_line_cap 3.0 bias_shift_cap 0} {
+    # West to east xcfs, xccg, xccs, xcca and xcsh, by the west edges of their bottom plates. The
+    # 30 um unit of xcsh is 5.1 um taller than the others and stands on the same south line, so
+    # its bar lies above the common one, under the shift replica's resistor.
+    set shift_rise [expr {$csh_side - $cfs_side}]
+    foreach {cell west rise} [list bias_sink_cap 1.0 0 bias_quad_cap 114.64 0 bias_pair_cap 227.08 0 \
+            bias_quad_cap 289.6 0 bias_shift_cap 402.04 $shift_rise] {
         lassign [dict get $caps $cell] plate_x height
-        set centre [expr {$x + $plate_x}]
-        place $cell $centre [expr {$cap_top - $height}]
-        set x [expr {$centre + $plate_x + $gap}]
-        lappend gaps [expr {$centre + $plate_x + $gap / 2.0}]
+        place $cell [expr {$west + $plate_x}] [expr {$cap_top + $rise - $height}]
+        set east [expr {$west + 2 * $plate_x + 1.0}]
     }
-    set east [expr {$x + 1.0}]
     strap metal3 1.0 [expr {$cap_top + 1.0}] [expr {$east - 1.0}] [expr {$cap_top + 1.7}]
+
+    # x of the vbcg tap, vss and iref
+    set vbcg_stub 141.7
+    set vss_x 174.16
+    set iref_x 58.72
 
     # VSS RAIL
     strap metal1 0 $rail_y $east [expr {$rail_y + 1.0}]
     set rail_middle [expr {$rail_y + 0.5}]
-    foreach x [list [expr {[lindex $gaps 0] + 5.8}] [lindex $gaps 1] [lindex $gaps 2] [lindex $gaps 3]] {
+    foreach x [list 64.52 $vss_x 288.1 400.54] {
         strap metal3 [expr {$x - 0.3}] [expr {$cap_top + 1.0}] [expr {$x + 0.3}] [expr {$rail_middle + 0.25}]
         riser $x $rail_middle
     }
@@ -303,25 +308,33 @@ proc draw_bias {} {
         via_at via3 $x [dict get $bias_tracks $net]
         dict lappend bias_reach $net $x
     }
-    foreach {net x bottom} [list vbsink $sink_x [expr {$cap_top + 0.6}] vbcg 110.0 [expr {$cap_top + 0.6}] \
+    foreach {net x bottom} [list vbsink $sink_x [expr {$cap_top + 0.6}] \
+            vbcg 110.0 [expr {[dict get $bias_tracks vbcg] - 0.3}] \
             vbcs 230.0 [expr {$cap_top + 0.6}] vbcas 345.0 [expr {$cap_top + 0.6}] \
-            vbshift 425.0 [expr {$cap_top + 0.6}] vbtail 385.0 [expr {[dict get $bias_tracks vbtail] - 0.3}]] {
+            vbshift 425.0 [expr {$cap_top + $shift_rise + 0.6}] vbtail 385.0 [expr {[dict get $bias_tracks vbtail] - 0.3}]] {
         strap metal4 [expr {$x - 1.5}] $bottom [expr {$x + 1.5}] $top
         pin $net metal4 [expr {$x - 1.5}] [expr {$top - 1.0}] [expr {$x + 1.5}] $top
     }
 
-    # iref comes in from the south edge through the first gap
-    set x [lindex $gaps 0]
-    set y [dict get $bias_tracks iref]
-    via_at via3 $x $y
-    dict lappend bias_reach iref $x
-    strap metal4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] [expr {$y + 0.3}]
-    pin iref metal4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] 1.0
+    # xcfs covers the line at x = 110, so xccg meets vbcg at its track
+    set y [dict get $bias_tracks vbcg]
+    strap metal4 [expr {$vbcg_stub - 1.5}] [expr {$cap_top + 0.6}] [expr {$vbcg_stub + 1.5}] [expr {$y + 0.3}]
+    via_at via3 $vbcg_stub $y
+    dict lappend bias_reach vbcg $vbcg_stub
 
-    # vss from the bottom plates through the second gap, vdd from its rail
-    set x [lindex $gaps 1]
-    via_at via3 $x [expr {$cap_top + 1.35}]
-    strap metal4 [expr {$x - 2.0}] [expr {$cap_top + 1.0}] [expr {$x + 2.0}] $top
+    # iref comes in from the south edge and runs north on metal2 under xcfs
+    strap metal4 [expr {$iref_x - 1.5}] 0 [expr {$iref_x + 1.5}] 1.0
+    pin iref metal4 [expr {$iref_x - 1.5}] 0 [expr {$iref_x + 1.5}] 1.0
+    # the pad is as large as the macro's own stack here, which must clear xcfs by 1.34 um
+    strap metal3 [expr {$iref_x - 0.4}] 0.1 [expr {$iref_x + 0.4}] 0.9
+    via_at via3 $iref_x 0.5
+    via_at via2 $iref_x 0.5
+    bias_riser $iref_x 0.5 iref
+
+    # vss from the rail's riser over xccg, above the bar of its top plates; vdd from its rail
+    set x $vss_x
+    via_at via3 $x [expr {$cap_top + 2.4}]
+    strap metal4 [expr {$x - 2.0}] [expr {$cap_top + 2.0}] [expr {$x + 2.0}] $top
     pin vss metal4 [expr {$x - 2.0}] [expr {$top - 1.0}] [expr {$x + 2.0}] $top
     set x 268.0
     riser $x $vdd_middle

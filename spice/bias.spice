@@ -35,8 +35,9 @@ xcsh vbshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 xmpcg vbcg vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xm1d vbcg vbcg cgr vss sky130_fd_pr__nfet_01v8 w=4.74 l=0.15 ad=1.525 as=1.525 pd=11.1 ps=11.1
 xrcg cgr vss vss sky130_fd_pr__res_high_po w=1.41 l=19.3 m=1
-* 70 um square drawn as eight 24.6 um units of equal capacitance, as are xccs and xcca
-xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
+* The two halves' signal currents cancel on vbcg, which holds only the CG gates' common mode.
+* Four units keep the CM loop's margin, and two lose 1.7 deg of it at ss_cold.
+xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=4 mult=4
 
 * CS GATE
 * M2 replica at 27.3/1030 under its own cascode replica, which puts I2 near 4.1 mA with the
@@ -44,13 +45,16 @@ xccg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
 xmpcs vbcs vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xm2cr vbcs vbcas csr vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
 xm2r csr vbcs vss vss sky130_fd_pr__nfet_01v8 w=27.3 l=0.15 nf=3 ad=5.92 as=5.92 pd=41.97 ps=41.97
-xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
+* vbcs reaches the CS gates through Rg, so two units move the CM loop's margin by under 0.1 deg
+xccs vbcs vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=2 mult=2
 
 * CASCODE GATE
 * cascode replica above 2.5 kohm puts the M2 drain near 0.25 V
 xmpca vbcas vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xmcd vbcas vbcas car vss sky130_fd_pr__nfet_01v8 w=15.79 l=0.15 nf=2 ad=2.29 as=4.579 pd=16.37 ps=32.74
 xrca car vss vss sky130_fd_pr__res_high_po w=1.41 l=9.8 m=1
-xcca vbcas vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=8 mult=8
+* The cascode gates' common-mode current returns through vbcas near the CM loop's unity gain.
+* Four units keep the loop's margin, and two lose 2.7 deg of it at ff_hot.
+xcca vbcas vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 m=4 mult=4
 
 .ends bias
