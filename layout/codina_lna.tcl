@@ -98,9 +98,9 @@ set channel_top -137.5
 set bias_channel {vss -139.0 vbcs -141.0 vbcas -142.5 vbsink -144.0 vbcg -145.5 vbshift -147.0
     vbtail -148.5 test -150.0 trim0 -151.5 trim1 -153.0 trim2 -154.5 trim3 -156.0 gain0 -157.5 gain1 -159.0}
 set ring_north 145.0
-set ring_south -266.0
+set ring_south -240.0
 set ring_west -22.8
-set ring_east 624.0
+set ring_east 619.5
 
 # A line that reaches the bias channel from above at x on layer, drops on metal2 to its track
 # and runs along it on metal3 to x2
@@ -146,14 +146,14 @@ proc draw_codina_lna {} {
     set cg_x 280.25
     set mirror_x 353.7
     set load_x 511.0
-    set cmfb_x 573.5
+    set cmfb_x 569.0
     set placement [list \
         cs_pair 270 $cs_x 0 cs \
         cg_pair 90v $cg_x 0 cg \
         mirror 90v $mirror_x 0 mir \
         load 0 $load_x 0 load \
         cmfb 0 $cmfb_x 0 cm \
-        bias 0 148.0 -258.0 bias]
+        bias 0 148.0 -232.0 bias]
     foreach {cell orientation x y id} $placement {
         dict set ::boxes $id [macro_use $cell $orientation $x $y $id]
     }
@@ -226,8 +226,8 @@ proc draw_codina_lna {} {
     # CM LOOP
     # the output bus turns out to the DDA's output pins; the diode nodes come from the mirror's
     # straps, over the mirror on metal5 and past its vdd strap on metal4
-    set sense_x 532.0          ;# dp and dn legs, metal4
-    set out_x 536.0            ;# outp and outn legs, metal5
+    set sense_x 529.5          ;# dp and dn legs, metal4
+    set out_x 533.0            ;# outp and outn legs, metal5
     foreach {net side port} {outn -1 dn outp 1 dp} {
         lassign [macro_centre cm $net] pin_x pin_y
         route metal5 3.0 [list [expr {$load_x + 4.0}] [expr {$side * $output_y}] $out_x [expr {$side * $output_y}]]
@@ -238,9 +238,14 @@ proc draw_codina_lna {} {
     foreach {net side port} {dp -1 dp dn 1 dn} {
         lassign [macro_centre mir $net] strap_x strap_y
         lassign [macro_centre cm $port] pin_x pin_y
+        # under the mirror's metal5 supply strap on metal4, over the load's vss strap on metal5
         route metal5 2.0 [list $strap_x $strap_y 480.0 $strap_y]
         macro_stack 4 5 480.0 $strap_y
-        route metal4 1.0 [list 480.0 $strap_y $sense_x $strap_y $sense_x $pin_y $pin_x $pin_y]
+        route metal4 1.0 [list 480.0 $strap_y 495.0 $strap_y]
+        macro_stack 4 5 495.0 $strap_y
+        route metal5 2.0 [list 495.0 $strap_y $sense_x $strap_y]
+        macro_stack 4 5 $sense_x $strap_y
+        route metal4 1.0 [list $sense_x $strap_y $sense_x $pin_y $pin_x $pin_y]
     }
     lassign [macro_pin cm vcmfb] - x1 y1 x2 y2
     lassign [macro_pin cm vcmgate] - gate_x1 gate_y1 gate_x2 gate_y2
@@ -351,6 +356,14 @@ proc draw_codina_lna {} {
     route metal3 0.6 [list $x2 0 344.6 0 344.6 $::channel_top]
     name_net vbshift metal3 344.6 -10.0
 
+    # the load's gain lines drop straight to the bias channel
+    set load_gain {}
+    foreach net {gain1 gain0} {
+        lassign [macro_centre load $net] x y
+        route metal2 0.6 [list $x $y $x $::channel_top]
+        dict set load_gain $net $x
+    }
+
     # BIAS CHANNEL
     foreach {net layer x} [list vbcs metal3 $vbcs_a vbcas metal2 $vbcas_a vbsink metal3 $vbsink_a \
             vbcg metal3 $vbcg_b vbshift metal3 344.6 vbtail metal3 $vbtail_x] {
@@ -364,7 +377,8 @@ proc draw_codina_lna {} {
     # the gain lines run the whole channel, from the edge ports to each block that decodes them
     foreach {net layer x port_x index} [list gain0 metal2 339.5 137.0 13 gain1 metal2 338.5 140.0 14 \
             gain0 metal2 $gain0_a 137.0 0 gain1 metal2 $gain1_a 140.0 0 \
-            gain0 metal3 [dict get $cmfb_gain gain0] 137.0 0 gain1 metal3 [dict get $cmfb_gain gain1] 140.0 0] {
+            gain0 metal3 [dict get $cmfb_gain gain0] 137.0 0 gain1 metal3 [dict get $cmfb_gain gain1] 140.0 0 \
+            gain0 metal2 [dict get $load_gain gain0] 137.0 0 gain1 metal2 [dict get $load_gain gain1] 140.0 0] {
         channel_line $net $layer $x $port_x
         if {$index} {
             channel_port $net $port_x $index
@@ -372,9 +386,13 @@ proc draw_codina_lna {} {
     }
     channel_rise vss
     lassign [macro_pin bias iref] - x1 y1 x2 y2
+    # the sink filter's MIM stands 1.4 um above the pin, so metal4 leaves it southward and the
+    # metal3 of the via stack stays clear of the plate
     set x [expr {($x1 + $x2) / 2}]
-    macro_stack 3 4 $x [expr {($y1 + $y2) / 2}] 0.6
-    route metal3 1.0 [list $x [expr {($y1 + $y2) / 2}] $x [expr {$::ring_south + 1.0}]]
+    set drop [expr {$y1 - 0.8}]
+    route metal4 1.0 [list $x [expr {($y1 + $y2) / 2}] $x $drop]
+    macro_stack 3 4 $x $drop 0.6
+    route metal3 1.0 [list $x $drop $x [expr {$::ring_south + 1.0}]]
     edge_port iref metal3 [expr {$x - 0.5}] $::ring_south [expr {$x + 0.5}] [expr {$::ring_south + 1.0}] 7
     lassign [macro_centre bias vdd] x y
     macro_stack 4 5 $x $y
@@ -410,6 +428,13 @@ proc draw_codina_lna {} {
     route metal1 0.4 [list $load_x $y1 $load_x 12.5]
     macro_stack 1 4 $load_x 12.5
     route metal4 1.0 [list $load_x 12.5 $load_x [expr {$::ring_north - 4.0}]]
+
+    # the load's vdd feeds only its decode, so a metal2 line takes it to the mirror's supply strap
+    lassign [macro_centre load vdd] x y
+    route metal2 0.6 [list $x $y $x -46.0 492.0 -46.0]
+    macro_stack 2 5 492.0 -46.0
+    route metal5 2.0 [list 492.0 -46.0 $supply_x -46.0]
+
 
     # OUTLINE
     property FIXED_BBOX "[um $::ring_west] [um $::ring_south] [um $::ring_east] [um $::ring_north]"
