@@ -64,8 +64,14 @@ pictures: layout
 unit:
 	tclsh tests/all.tcl
 
-# every configuration runs, and the run fails at the end if any failed
-SIGNOFF_ALL = failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+# Every configuration runs, side by side, each into its own log, which is printed whole once all
+# have ended; the run fails at the end if any failed. The cells' own runs are mostly
+# single-threaded DRC and LVS, which fill the cores that the LNA's benches leave idle.
+SIGNOFF_ALL = mkdir -p build/logs; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		{ signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & done; wait; \
+	failed=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; false; fi
 
 signoff: extract model
