@@ -89,25 +89,28 @@ Every configuration passed DRC and LVS in the CI run, and the macro's LEF passed
 
 ### The macro
 
-The macro is one rectangle of 594 x 408 um. The blocks sit in signal order from west to east about a horizontal axis, with the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins. Bias sits on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. The RF routes are metal5 for the outputs and the inputs over the CS pair, and metal3 for the diode nodes, and where a diode node passes under an output of its own half a vss patch on metal4 lies between them. vcmfb and vcmgate are two pins of the cmfb joined by one strap of the top cell. Pin positions are those of the LEF, with the lower left corner at (0, 0).
+The macro is one rectangle of 642.3 x 385 um. The blocks sit in signal order from west to east about a horizontal axis, with the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load on the axis between the output buses and the CM loop at the output pins. Bias sits on the south side under a channel of its own lines, which also carries gain0 and gain1 from their edge ports to the CS pair, the mirror, the load and the CM loop. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. The RF routes are metal5 for the outputs and the inputs over the CS pair, and metal3 for the diode nodes, and where a diode node passes under an output of its own half a vss patch on metal4 lies between them. vcmfb and vcmgate are two pins of the cmfb joined by one strap of the top cell. Pin positions are those of the LEF, with the lower left corner at (0, 0).
 
 | Pin | Layer | Edge | Centre (um) |
 |---|---|---|---|
-| inp | metal3 | west | 4.5, 203.75 |
-| inn | metal3 | west | 4.5, 322.25 |
-| outp | metal3 | east | 589.0, 301.0 |
-| outn | metal3 | east | 589.0, 225.0 |
-| iref | metal3 | south | 206.7, 4.1 |
-| trim3, trim2, trim1, trim0 | metal2 | south | x = 122.0, 125.0, 128.0, 131.0, y = 0.5 |
-| test | metal2 | south | 134.0, 0.5 |
+| inp | metal3 | west | 4.5, 180.75 |
+| inn | metal3 | west | 4.5, 299.25 |
+| outp | metal3 | east | 637.3, 278.0 |
+| outn | metal3 | east | 637.3, 202.0 |
+| iref | metal3 | south | 229.52, 3.45 |
+| trim3, trim2, trim1, trim0 | metal2 | south | x = 144.8, 147.8, 150.8, 153.8, y = 0.5 |
+| test | metal2 | south | 156.8, 0.5 |
+| gain0, gain1 | metal2 | south | x = 159.8, 162.8, y = 0.5 |
 | vdd | metal5 | ring | 2 to 6 um inside each edge |
 | vss | metal4 | ring | 2 to 6 um inside each edge |
+
+Every pin of the LEF carries its direction and use, which Magic writes from the port's class and use: vdd POWER and vss GROUND, both INOUT; inp, inn and iref ANALOG INPUT; outp and outn ANALOG OUTPUT; the trim, test and gain pins SIGNAL INPUT. `tests/lef.test` reads the LEF with OpenROAD, as the tuner chip's flow will, and checks each pin's use and direction.
 
 ![macro layout](doc/codina_lna.png)
 
 ### Extraction for the benches
 
-`make extract` writes the netlists that the LNA's benches simulate. Each block comes from `signoff extract` of its own configuration, with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`tcl/netlist.tcl`). Every parasitic capacitor is kept, and the join keeps the kit's mismatch scaling. Joined groups of the kit's fixed-width resistors are written as the generic res_high_po, because ngspice applies m to the fixed-width ones only while a generic one stands in the same netlist. The top level comes from Magic's hierarchical extraction of the macro. Magic's top cell also carries corrections to its instances' own substrate capacitance, about -3.6 pF even with no route drawn, so `tcl/netlist.tcl` takes the routes as the top cell's capacitors less those of the bare placement, the same instances at the same places with nothing else. Capacitors from a route to a net inside a block have no node to reach in a block extracted on its own and are left out (36 fF in all, written in the netlist's last comment). Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time, and it is left as extracted.
+`make extract` writes the netlists that the LNA's benches simulate. Each block comes from `signoff extract` of its own configuration, with the parallel fingers and units of each device joined into one instance with m and mult equal to their count (`tcl/netlist.tcl`). Every parasitic capacitor is kept, and the join keeps the kit's mismatch scaling. Joined groups of the kit's fixed-width resistors are written as the generic res_high_po, because ngspice applies m to the fixed-width ones only while a generic one stands in the same netlist. The top level takes its instances and their nets from Magic's hierarchical extraction of the macro, so a wiring slip of the macro reaches the benches, and its routes from Magic's extraction of the macro flattened: every capacitor of the flat netlist less every capacitor of the leaf netlists that the benches simulate, mapped onto the top cell's nets (`tcl/netlist.tcl`). A route's capacitance to a net inside a block has no node in the top cell and goes to vss. Each RF and bias net of the hierarchical netlist then holds the capacitance of the flat extraction within 1% or 3 fF, with no negative capacitor, which `tests/netlist.test` checks on the built macro. Magic's hierarchical top cell alone held 20 to 35 fF too little on the RF nets (doc/failures.md). Magic's extraction also places about 58 fF of metal3 to metal4 capacitance in parallel with each 25 x 25 um MIM unit, which appears to count the plate overlap a second time, and it is left as extracted.
 
 ## Getting started
 
@@ -132,7 +135,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | model/ | the Verilog-A model of one side (`codina.va`) and the macro built from two sides (`codina.spice`) |
 | layout/ | one Magic script a block and one for the macro, the shared drawing procedures (`helpers.tcl`), the driver that draws every cell and extracts the macro (`draw.tcl`), and `png.py`, which writes a layout PNG |
 | bench/ | the board fixture, the production tester, one deck per bench, and `run.tcl`, which picks the trim code before each measurement |
-| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units and the macro's top level (`netlist.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
+| tcl/ | the production trim pick (`trim.tcl`), measurement procedures (`measure.tcl`), ngspice helpers (`spice.tcl`), the join of extracted units and the macro's top level (`netlist.tcl`), the LEF's pins as OpenROAD reads them (`lef.tcl`), the noise grouping (`breakdown.tcl`) and the model's fits (`model.tcl`) |
 | tests/ | tcltest files, run by `tests/all.tcl`; inputs written here are in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the LNA's configuration, one configuration a drawn cell and one for the macro, the locked limits and corners, the pending list, and `extra/` for the targets outside CI |
 | doc/ | the datasheet and its generator, the model's records and their generator, the design review table, the design failures, the stack headroom, the noise breakdown, the crossings and the PNGs |
@@ -141,15 +144,15 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 
 | Bench | Rows | What it does |
 |---|---|---|
-| ac | gain, s11 | AC from 48 to 862 MHz, 40 points a decade; also prints Re and Im of Zin at 48, 100, 500 and 862 MHz, each element of the CG stack, the CG device's and sink's Vdsat, Vshift and the diode-node pole |
-| noise | nf, nf_stretch | .noise from 100 to 862 MHz; the source resistors are noiseless and the 290 K source noise is added to the input-referred noise |
+| ac | gain, s11, step1, step2, s11_mode1, s11_mode2 | AC from 48 to 862 MHz, 40 points a decade, in modes 0, 1 and 2; each step is the gain of mode 1 or 2 less mode 0's, and its figure the point of the band farthest from -6 or -12 dB; also prints Re and Im of Zin at 48, 100, 500 and 862 MHz, each element of the CG stack, the CG device's and sink's Vdsat, Vshift and the diode-node pole |
+| noise | nf, nf_stretch, nf_mode1, nf_mode2 | .noise from 100 to 862 MHz in modes 0, 1 and 2; the source resistors are noiseless and the 290 K source noise is added to the input-referred noise |
 | trim | trim, trim_mismatch | NF at 500 MHz at all 16 codes at 27 C and 1.8 V, and at the corner's own temperature and supply; also prints `cancel_code` (least CG channel noise) and `cs_leak` |
 | iip2 | iip2 | two tones at 100 and 140 MHz, -30 dBm each, product at 240 MHz, over whole periods of 50 ns |
-| iip3 | iip3, iip3_stretch | two tones at 400 and 440 MHz, -30 dBm each, the worse of the two products, over whole periods of 25 ns |
+| iip3 | iip3, iip3_stretch, iip3_mode1, iip3_mode2 | two tones at 400 and 440 MHz, -30 dBm each, the worse of the two products, over whole periods of 25 ns, in modes 0, 1 and 2 |
 | power | power | transient at code 15 from a 0 V supply, mean power from 10 to 12 us |
-| cmloop | cm_stability | Tian's double injection at the break between vcmfb and the M5 gates, codes 0 and 15; also prints the M5 current at code 0 |
+| cmloop | cm_stability, cm_stability_mode1, cm_stability_mode2 | Tian's double injection at the break between vcmfb and the M5 gates, codes 0 and 15, in modes 0, 1 and 2; also prints the M5 current (the excess) at code 0, the CS pair's dump level and the outputs' common mode in every mode |
 | function | function_tt, function | supply ramp over 1 us, then a 100 MHz tone at -30 dBm, gain once vcmfb has settled |
-| model | model | fits the model's parameters from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, then runs the model and the transistor LNA in the fixture at 500 MHz at all 16 codes and prints the greatest gap, `gain_error_db` |
+| model | model, model_mode1, model_mode2 | fits the model's parameters from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, then runs the model and the transistor LNA in the fixture at 500 MHz at all 16 codes in mode 0 and at codes 0, 8 and 15 in modes 1 and 2, and prints the greatest gap of each mode |
 | load, cg_pair, cs_pair, mirror, cmfb, bias | the cells' own rows | each cell loaded by its next stage, in its own configuration |
 | codina_lna | the macro's own rows | the macro's flat extraction in the board fixture at 100 MHz and code 8 |
 
@@ -157,11 +160,12 @@ Every bench except power, cmloop and model first runs the production tester at 2
 
 ## Planted faults
 
-Each fault is applied to a copy by `signoff run` in the CI run named under Results. The two circuit faults patch the drawing, which is what the simulated netlist comes from, and are rebuilt with `make extract`.
+Each fault is applied to a copy by `signoff run` in the CI run named under Results. The faults of signoff/codina.toml patch the drawing, which is what the simulated netlist comes from, and are rebuilt with `make extract`.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (35.1 deg at ss_cold) |
 | `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 exchanged where the macro wires its trim ports to the mirror | signoff/codina.toml | model (0.55 to 0.68 dB over the corners) |
+| `tests/faults/gain_pin_swap.patch`, the CS pair's gain lines exchanged where they drop into the bias channel, so its steering reads mode 1 as mode 2 and mode 2 as mode 1 | signoff/codina.toml | step1 (FAULT_STEP1) |
 | `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |
 | `tests/faults/diode_route_swap.patch`, each CG drain routed to the mirror's diode strap of the other half | signoff/codina_lna.toml | LVS |

@@ -31,8 +31,22 @@ Each half inverts, so the p input drives outn and the macro is non-inverting fro
 | iref | in | reference current, sunk by the macro |
 | trim0..trim3 | in | trim code, binary, trim3 is the MSB, high is 1 |
 | test | in | high switches the CS gates to their bias, low in operation |
+| gain0, gain1 | in | gain mode, 2 gain1 + gain0, high is 1 |
 
-The trim pins and the test pin are static CMOS levels.
+The trim, test and gain pins are static CMOS levels.
+
+## Gain modes
+
+The tuner's AGC steps the gain down on strong channels through gain1 and gain0. Modes 1 and 2 scale both paths after their transconductors by a half and a quarter: the mirror keeps 15 or 8 of its 30 fixed units and its trim groups take the code shifted right by one or two bits, and the CS cascode sends two or one of its four segments to the output and the rest to a dump. The code that the production trim picks in mode 0 therefore keeps the noise cancelled in every mode, and the input match does not move. Mode 3 acts exactly as mode 2 until the bypass attenuator exists. Every row of the specification is judged in mode 0.
+
+| gain1 | gain0 | Mode | Gain from mode 0 | Mirror ratio N |
+|---|---|---|---|---|
+| 0 | 0 | 0 | | (30 + code)/12 |
+| 0 | 1 | 1 | about -6 dB | (15 + code/2)/12, rounded down |
+| 1 | 0 | 2 | about -12 dB | (8 + code/4)/12, rounded down |
+| 1 | 1 | 3, as 2 | about -12 dB | (8 + code/4)/12, rounded down |
+
+The rows of the modes (steps, S11, NF, IIP3, CM margin and the model's gain error in modes 1 and 2) are the project's own, at every corner with the corner's picked code, and stand in the table below beside the specification's.
 
 ## Operating conditions
 
@@ -72,7 +86,7 @@ Typical is the figure at tt, and for a row judged only on mismatch samples it is
 
 @OPEN@
 
-The noise figure row is open at the hot corners, and at tt by 0.01 dB at 862 MHz, and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
+The noise figure row is open at the hot corners and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Seven attempts on the levers that remain are recorded, one a file, under doc/attempts/nf/, and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
 
 Outside the five corners, the crossings of the specification's ranges are run once by `make crossings` and recorded in doc/crossings.md. There the noise figure also misses at the hot crossings, and cg_pair's Rin is above its range at the fast process with high resistors at 85 C. Both stand in signoff/pending.
 
@@ -114,11 +128,11 @@ Noise figure at 500 MHz against the code, macro extraction, from `signoff sim si
 
 ## Verilog-A model
 
-model/codina.va is one side of the LNA at one trim code, continuous-time Verilog-A compiled by OpenVAF (`make model` writes build/model/codina.osdi). model/codina.spice joins two sides and RL into a subcircuit `codina_lna` with the pins of the macro, so a system deck can swap it for the transistors. The trim code is the parameter `code`, and the model is the LNA with test low. Per side,
+model/codina.va is one side of the LNA at one trim code, continuous-time Verilog-A compiled by OpenVAF (`make model` writes build/model/codina.osdi). model/codina.spice joins two sides and RL into a subcircuit `codina_lna` with the pins of the macro, so a system deck can swap it for the transistors. The trim code is the parameter `code` and the gain mode the parameter `mode`, and the model is the LNA with test low. Per side,
 
-    i_out = -(N(code) * g1 * gd / (gd + gds + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v
+    i_out = -(N(mode, code) * g1 * gd / (gd + gds + s*cd) + share(mode) * kgm2 / (1 + s/(2*pi*fcs))) * v
 
-with v the pin voltage, N(code) from the mirror's four binary groups, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise.
+with v the pin voltage, N(mode, code) from the fixed units that the mode keeps and the mirror's four binary groups on the shifted code, share(mode) the CS cascode's share of 1, 1/2 or 1/4, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise, with the load's mode branches in parallel in modes 1 and 2.
 
 The model bench (`tclsh bench/model.tcl`, the bench of the model row) fits every parameter at the corner from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, each loaded as in the LNA, on the same netlists as the rows. It writes them as `.model` cards to codina_parameters.spice in its run folder (build/signoff/codina.sim.model/spec/model/CORNER/ after `signoff sim signoff/codina.toml model --corner CORNER`). A deck then needs
 
@@ -129,7 +143,7 @@ The model bench (`tclsh bench/model.tcl`, the bench of the model row) fits every
     .include model/codina.spice
     .include codina_parameters.spice
 
-The bench then runs the model and the transistor LNA in the board fixture at 500 MHz at all 16 codes. The table gives the fitted figures and the greatest gap at each corner in `signoff run signoff/codina.toml`.
+The bench then runs the model and the transistor LNA in the board fixture at 500 MHz at all 16 codes in mode 0, and at codes 0, 8 and 15 in modes 1 and 2. The table gives the fitted figures and the greatest gap at each corner in `signoff run signoff/codina.toml`.
 
 @MODEL@
 
@@ -137,29 +151,30 @@ The model and the transistors sit in the same board fixture, so the gap is the m
 
 ## Layout
 
-The Magic scripts under layout/ (one a block, one for the macro) draw the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
+The Magic scripts under layout/ (one a block, one for the macro) draw the six blocks in Magic from the kit's device generators and assemble the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
 
-The macro is 594 x 408 um (242,352 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
+The macro is 642.3 x 385 um (247,286 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
 
 | Pin | Layer | Edge | Centre (um) |
 |---|---|---|---|
-| inp | metal3 | west | 4.5, 203.75 |
-| inn | metal3 | west | 4.5, 322.25 |
-| outp | metal3 | east | 589.0, 301.0 |
-| outn | metal3 | east | 589.0, 225.0 |
-| iref | metal3 | south | 206.7, 4.1 |
-| trim3, trim2, trim1, trim0 | metal2 | south | 122.0, 125.0, 128.0, 131.0 at 0.5 |
-| test | metal2 | south | 134.0, 0.5 |
+| inp | metal3 | west | 4.5, 180.75 |
+| inn | metal3 | west | 4.5, 299.25 |
+| outp | metal3 | east | 637.3, 278.0 |
+| outn | metal3 | east | 637.3, 202.0 |
+| iref | metal3 | south | 229.52, 3.45 |
+| trim3, trim2, trim1, trim0 | metal2 | south | 144.8, 147.8, 150.8, 153.8 at 0.5 |
+| test | metal2 | south | 156.8, 0.5 |
+| gain0, gain1 | metal2 | south | 159.8, 162.8 at 0.5 |
 | vdd | metal5 | ring | 2 to 6 um inside each edge |
 | vss | metal4 | ring | 2 to 6 um inside each edge |
 
 | Cell | Matching |
 |---|---|
-| load | one straight res_high_po |
+| load | RL a straight res_high_po, the two mode branches beside it, each half of a branch mirrored about its switch |
 | cg_pair | p and n halves in mirror image |
-| cs_pair | p and n halves in mirror image, M2 and its cascode in one diffusion, Cc with its bottom plate on the CS gate |
-| mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units |
-| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis |
+| cs_pair | p and n halves in mirror image, M2 and its cascode segments in one diffusion with the dump devices above their segments, the dump diode on the axis, Cc with its bottom plate on the CS gate |
+| mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units; each fixed group of 15, 8 and 7 units with its centroid on the array's centre |
+| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis, each tail's 1, 2 and 5 unit groups spread along one row |
 | bias | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference on equal degenerations, the CS replica beside its cascode replica |
 
 The pictures show the drawn layouts as `make layout` writes them, rendered by `make pictures`.
