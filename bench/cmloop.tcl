@@ -95,6 +95,7 @@ proc cmloop::deck {code mode header netlist top fixture sinks} {
     # the CS pair's dump and the outputs' common mode, where the steered current goes
     lappend lines "let dump_level = v(xlna.xcs.dump)" "print dump_level"
     lappend lines "let output_level = (v(outp) + v(outn)) / 2" "print output_level"
+    lappend lines "let supply_current = -i(vdd)" "print supply_current"
 
     lappend lines "set wr_singlescale"
     lappend lines "ac $sweep" "let driver_volts = v(xlna.vcmfb)" "let probe_current = -i(v.xlna.vprobe)"
@@ -280,6 +281,7 @@ proc cmloop::main {root} {
                 puts "dump_level_${tag}v = [format %.4g [spice::value $log dump_level]]"
                 puts "output_level_${tag}v = [format %.4g [spice::value $log output_level]]"
             }
+            puts "supply_${tag}code${code}_ma = [format %.4g [expr {[spice::value $log supply_current] * 1e3}]]"
             puts "loop_gain_dc_${tag}code${code}_db = [format %.4g [dict get $result dc_gain_db]]"
             puts "unity_gain_${tag}code${code}_mhz = [format %.4g [expr {[dict get $result unity_hz] * 1e-6}]]"
             puts "phase_margin_${tag}code${code}_deg = [format %.4g [dict get $result margin_deg]]"

@@ -48,28 +48,53 @@ The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its 
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone with an empty HOME (622 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
+The table comes from `bash .ci/run` on a clean clone with an empty HOME (1465 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction in mode 0, except the mode rows below. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain, 48 to 862 MHz | at least 12 dB | 13.77 dB | ff_hot | macro extraction | met |
-| s11, 48 to 862 MHz | at most -8 dB | -8.17 dB | ss_cold | macro extraction | met |
-| nf, 100 to 862 MHz | at most 4.5 dB | 5.18 dB | ff_hot | macro extraction | missed at the hot corners (ss_hot 4.93 dB, both at 862 MHz), out of reach; met at tt (4.32 dB), ss_cold and ff_cold |
-| nf_stretch | at most 3.5 dB | 4.32 dB | tt | macro extraction | missed, stretch |
-| trim, NF excess at 500 MHz | at most 0.2 dB | 0.102 dB | ss_cold | macro extraction | met |
-| trim_mismatch | at most 0.2 dB | 0.080 dB | tt sample 18 | macro extraction | met |
-| iip2 | at least +25 dBm | +40.4 dBm | tt sample 12 | macro extraction | met |
-| iip3 | at least -12 dBm | +0.77 dBm | ff_cold | macro extraction | met |
-| iip3_stretch | at least -8 dBm | +1.31 dBm | tt | macro extraction | met, stretch |
+| gain, 48 to 862 MHz | at least 12 dB | 13.31 dB | ff_hot | macro extraction | met |
+| s11, 48 to 862 MHz | at most -8 dB | -8.12 dB | ss_cold | macro extraction | met |
+| nf, 100 to 862 MHz | at most 4.5 dB | 5.20 dB | ff_hot | macro extraction | missed at the hot corners (ss_hot 4.96 dB, both at 862 MHz), out of reach; met at tt (4.35 dB), ss_cold and ff_cold |
+| nf_stretch | at most 3.5 dB | 4.35 dB | tt | macro extraction | missed, stretch |
+| trim, NF excess at 500 MHz | at most 0.2 dB | 0.103 dB | ss_cold | macro extraction | met |
+| trim_mismatch | at most 0.2 dB | 0.092 dB | tt sample 12 | macro extraction | met |
+| iip2 | at least +25 dBm | +44.5 dBm | tt sample 2 | macro extraction | met |
+| iip3 | at least -12 dBm | +1.22 dBm | ss_hot | macro extraction | met |
+| iip3_stretch | at least -8 dBm | +1.34 dBm | tt | macro extraction | met, stretch |
 | power at code 15 | at most 35 mW | 33.7 mW | tt | macro extraction | met |
-| cm_stability, phase margin | at least 45 deg | 56.2 deg | ss_cold | macro extraction | met |
-| function_tt, gain after power-up | at least 12 dB | 18.32 dB | tt | macro extraction | met |
-| function, gain after power-up | at least 12 dB | 16.46 dB | ff_hot | macro extraction | met |
-| model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.142 dB | ss_cold | model against the macro extraction | met (0.118 to 0.142 dB over the corners) |
+| cm_stability, phase margin | at least 45 deg | 56.5 deg | ss_hot | macro extraction | met |
+| function_tt, gain after power-up | at least 12 dB | 18.30 dB | tt | macro extraction | met |
+| function, gain after power-up | at least 12 dB | 16.43 dB | ff_hot | macro extraction | met |
+| model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.055 dB | ff_hot | model against the macro extraction | met (0.036 to 0.055 dB over the corners) |
 
-"Macro extraction" means that each of the six blocks is simulated on Magic's extraction of its own layout, with parallel fingers joined, and that the top level is the macro's hierarchical extraction, with the six instances under their schematic names and the routes as capacitors. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". Each run's cells.spice holds the six blocks as netlists "extracted by the project" (110 device instances and 813 parasitic capacitors in all), and each deck includes the top level from build/merged/codina_lna.spice.
+The rows of the gain modes are the project's own, in signoff/codina.toml and not locked, from the same run and netlist at every corner with the corner's picked code.
 
-The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after six recorded attempts and is out of reach there; at ff_hot it is 4.97 dB at 100 MHz and 5.18 dB at 862 MHz. Both planted faults of this configuration were caught in the run: the compensation fault by cm_stability (35.1 deg at ss_cold) and the trim bit order fault by the model row (0.55 to 0.68 dB over the five corners). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md` (the blocks' schematics with the macro's extracted routes), and the rows at the crossings of the specification's ranges that are no locked corner are in `doc/crossings.md` (macro extraction). At the crossings the noise figure misses as at the hot corners (4.88 to 4.94 dB), and cg_pair's own Rin row gives 124.1 ohm against 120 ohm at ff with high resistors, where S11 still meets its limit with -8.35 dB.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| step1, gain of mode 1 less mode 0, the worst point over 48 to 862 MHz | -7 to -5 dB | -5.56 dB | ff_cold | met (-5.56 to -6.41 dB over the corners) |
+| step2, the same for mode 2 | -13.5 to -10.5 dB | -11.40 dB | ff_cold | met (-11.40 to -12.50 dB) |
+| s11_mode1, s11_mode2 | at most -8 dB | -8.16, -8.18 dB | ss_cold | met |
+| nf_mode1, 100 to 862 MHz | at most 8 dB | 7.00 dB | ff_hot | met |
+| nf_mode2, 100 to 862 MHz | at most 14 dB | 9.53 dB | ff_hot | met |
+| iip3_mode1, iip3_mode2 | at least -12 dBm | +0.51, +0.12 dBm | ss_cold, ss_hot | met |
+| cm_stability_mode1, cm_stability_mode2, codes 0 and 15 | at least 45 deg | 64.4, 62.2 deg | ss_cold | met |
+| model_mode1, model_mode2, codes 0, 8 and 15 | at most 0.5 dB | 0.247, 0.163 dB | ff_cold | met |
+
+"Macro extraction" means that each of the six blocks is simulated on Magic's extraction of its own layout, with parallel fingers joined, and that the top level comes from the drawn macro, with the six instances under their schematic names as its hierarchical extraction connects them and the routes as capacitors. signoff's own table (build/signoff/codina/spec/table.md) labels these rows "on the schematic". Each run's cells.spice holds the six blocks as netlists "extracted by the project" (229 device instances and 1,681 parasitic capacitors in all), and each deck includes the top level from build/merged/codina_lna.spice.
+
+The open rows are listed in `signoff/pending`, and the design failures behind them in `doc/failures.md`. The noise figure misses its limit at the hot corners after seven recorded attempts (doc/attempts/nf/) and is out of reach there; at ff_hot it is 4.98 dB at 100 MHz and 5.20 dB at 862 MHz. The gain-mode cells cost mode 0 about 0.4 dB of gain at 862 MHz: `signoff sim signoff/codina.toml ac --corner ff_hot` gave 13.70 dB on the fourth release's macro with the route capacitances of this release, against 13.31 dB here. The off switches of the load's branches and the CS pair's dump devices on M2's drain load the outputs and M2's drain in mode 0. The noise figure at ff_hot is 5.20 dB, against 5.18 dB in the fourth release's CI run. All three planted faults of this configuration were caught in the run: the compensation fault by cm_stability (41.7 deg at ss_hot), the trim bit order fault by the model row (0.49 to 0.58 dB over the five corners, over the limit at three of them) and the steering fault by step1 (-7.94 to -9.03 dB). The per-device noise budget at tt and ff_hot is in `doc/noise_breakdown.md` and the rows at the crossings of the specification's ranges in `doc/crossings.md`; both were made on the macro of the fourth release and were not run again for the gain modes.
+
+### Gain modes at typical
+
+From the same run at tt (code 10), macro extraction. The supply current comes from the operating point of the cmloop bench at codes 0 and 15, and includes the 100 uA reference.
+
+| Mode | Gain at 100 MHz | Gain at 862 MHz | NF, 100 to 862 MHz | S11, 48 to 862 MHz | IIP3 | Supply current, code 0 and 15 |
+|---|---|---|---|---|---|---|
+| 0 | 18.30 dB | 14.66 dB | 4.35 dB | -8.96 dB | +1.34 dBm | 14.2, 18.7 mA |
+| 1 | 12.17 dB | 8.91 dB | 6.00 dB | -9.00 dB | +3.42 dBm | 13.5, 15.6 mA |
+| 2 | 6.06 dB | 3.02 dB | 8.40 dB | -9.02 dB | +5.91 dBm | 13.2, 14.1 mA |
+
+At the worst corner of each figure: the gain at 862 MHz is 13.31, 7.66 and 1.85 dB at ff_hot, the noise figure 5.20, 7.00 and 9.53 dB at ff_hot, and S11 -8.12, -8.16 and -8.18 dB at ss_cold in modes 0, 1 and 2. The steps are about 0.4 dB smaller at 862 MHz than at 100 MHz. In every mode the outputs sit at the diode level (0.64 V at ss_cold, 0.91 V at tt, 0.97 V at ff_hot), and the CS pair's dump sits within 45 mV of them in modes 1 and 2, from the cmloop bench's operating point at code 0. The excess current at code 0 stays positive in every mode at every corner: 0.47 to 0.90 mA in mode 0, 0.27 to 0.47 mA in mode 1 and 0.18 to 0.29 mA in mode 2.
 
 ## Layout
 
@@ -77,13 +102,15 @@ The files under `layout/`, one a block (`load.tcl`, `cg_pair.tcl`, `cs_pair.tcl`
 
 | Cell | Area | Row of its own configuration (worst in the CI run) | Matching |
 |---|---|---|---|
-| load | 42 um2 | RL between 1.7 and 2.7 kohm (2.60 kohm, ss_hot) | one straight resistor |
+| load | 1,617 um2 | RL between 1.7 and 2.7 kohm (2.60 kohm, ss_hot); in mode 1 between 963 and 1,605 ohm (1,499 ohm, ss_hot) and in mode 2 between 543 and 904 ohm (591 ohm, ff_cold) | RL a straight resistor, each mode branch's halves about its transmission gate |
 | cg_pair | 3,050 um2 | Rin between 80 and 120 ohm, diode nodes loaded by the mirror (81.5 ohm, ff_cold) | p and n halves in mirror image |
-| cs_pair | 56,267 um2 | k gm2 at least 50 mS (51.7 mS, ff_hot) | p and n halves in mirror image, M2 and its cascode in one diffusion |
-| mirror | 39,907 um2 | N at code 8 within 4% of 38/12 (3.200, ff_hot) | common centroid in both dimensions, p and n interleaved, a ring of dummy units |
-| cmfb | 4,894 um2 | output CM within 25 mV of the diode level at 0.4 and 1.2 mA excess per side (22.1 mV, ff_hot) | the DDA's input pairs as a common-centroid quad, the load mirror and the M5 sinks in mirror image about the axis |
-| bias | 42,185 um2 | I1 between 1.81 and 1.92 mA with the CG pair as load (1.912 mA, ss_hot) | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference, the CS replica beside its cascode replica |
-| codina_lna | 242,352 um2 | gain at 100 MHz and code 8 on its flat extraction at least 12 dB (16.17 dB, ff_hot), area at most 0.25 mm2 | |
+| cs_pair | 61,468 um2 | k gm2 at least 50 mS (51.6 mS, ff_hot); output current of mode 1 and 2 against mode 0 within 0.47 to 0.53 (0.488, ff_hot) and 0.23 to 0.27 (0.248, ss_cold); I2 within 1% in every mode (0.35%, ff_hot) | p and n halves in mirror image, M2 and its cascode segments in one diffusion, the dump devices above their segments, the dump diode on the axis |
+| mirror | 39,907 um2 | N at code 8 within 4% of 38/12 (3.200, ff_hot), of 19/12 in mode 1 (1.600, ff_hot) and of 10/12 in mode 2 (0.843, ff_hot) | common centroid in both dimensions, p and n interleaved, a ring of dummy units, each fixed group of 15, 8 and 7 units centred on the array |
+| cmfb | 4,894 um2 | output CM within 25 mV of the diode level at 0.4 and 1.2 mA excess per side (22.6 mV, ff_hot), and in modes 1 and 2 at their smaller excess (15.5 mV, ff_hot; 10.6 mV, ff_cold) | the DDA's input pairs as a common-centroid quad, the load mirror and the M5 sinks in mirror image about the axis, each tail's unit groups spread along its row |
+| bias | 30,878 um2 | I1 between 1.81 and 1.92 mA with the CG pair as load (1.912 mA, ss_hot) | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference, the CS replica beside its cascode replica |
+| codina_lna | 247,286 um2 | gain at 100 MHz and code 8 on its flat extraction at least 12 dB (16.15 dB, ff_hot), area at most 0.25 mm2 | |
+
+The bias cell's decoupling of vbcg and vbcas is half of the fourth release's and that of vbcs a quarter, all in one row of MIM units, which took 26 um off the cell's height for the taller CS pair. The CM loop's margin moved by under 0.5 deg and the function and noise rows by under 0.001 dB at every corner (`signoff sim signoff/codina.toml cmloop`, `function` and `noise --corner CORNER --schematic` before and after the cut). A quarter on vbcg and vbcas as well cost the loop up to 2.7 deg at ff_hot, since the cascodes' and CG devices' common-mode gate currents return through those lines.
 
 Every configuration passed DRC and LVS in the CI run, and the macro's LEF passed the LEF check.
 
