@@ -201,11 +201,13 @@ covered there.
        and the planted faults.
      - serious
      - The macro is extracted as a hierarchy with the schematic's instance
-       names, and the route capacitance is what the top cell adds over the
-       bare placement (``tcl/netlist.tcl``). vcmfb and vcmgate are two
-       pins of the cmfb joined by one strap in the top cell. The model
-       bench reads the extracted routes, and both circuit faults patch the
-       drawing.
+       names, which gives the instances' nets, and the route capacitance is
+       the macro's flattened extraction less the leaves' capacitors
+       (``tcl/netlist.tcl``; the fifth release replaced the subtraction of
+       a bare placement, which lost part of the routes). vcmfb and vcmgate
+       are two pins of the cmfb joined by one strap in the top cell. The
+       model bench reads the extracted routes, and every circuit fault
+       patches the drawing.
      - every row of ``signoff/codina.toml`` on
        ``build/merged/codina_lna.spice``, and the faults check (CI);
        ``tests/netlist.test`` (CI)

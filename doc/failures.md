@@ -319,3 +319,30 @@ Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in
 - cmfb, DRC: metal3 spacing of 0.27 um between the band vias of the 1 um tail switches, whose bands sat 0.6 um apart. The band vias of narrow devices now sit 0.35 um either side of the centre.
 - cmfb, LVS: the tied nfets of the decode had no riser from their rings to the vss line, so their sources reached vss only through the substrate.
 - cs_pair, LVS: the decode band's vss track met the vss line through a via2 of 0.18 um, below the minimum, so no cut was written and the band's devices reached vss only through the substrate.
+
+## CM loop margin with the bias decoupling at a quarter
+
+- Failed: with the decoupling of vbcg, vbcs and vbcas cut from 8 to 2 MIM units each, the CM loop's margin fell from 88.95 to 86.28 deg at ff_hot and from 86.24 to 84.19 deg at ff_cold, and with 4 units on vbcas and 2 on vbcg, ss_cold fell from 59.08 to 57.42 deg (the cmloop bench's mode-0 decks on schematic cells, run by hand at the five corners with 2, 3, 4 and 8 units a line).
+- Cause: the common-mode gate currents of the cascodes and the CG devices return through vbcas and vbcg. With 2 units the corner of vbcg rose from 3.3 to 12.5 MHz and that of vbcas from 4.8 to 19 MHz, towards the loop's unity gain near 48 MHz. vbcs reaches the CS gates through Rg and moved the margin by under 0.1 deg.
+- Fix: vbcg and vbcas keep 4 units and vbcs 2. The margin stays within 0.5 deg of its former value at every corner (59.44 deg at ss_cold, schematic), and the bias cell is 26 um lower (`signoff run signoff/bias.toml`).
+
+## iref pad under the sink filter's capacitor
+
+- Failed: DRC capm.11 and capm.2b_a (MIM spacing to unrelated metal3) at the iref pin, first in the bias cell (`signoff run signoff/bias.toml --only drc`) and then at the macro's via stack on that pin (`signoff run signoff/codina_lna.toml`).
+- Cause: the sink filter's four MIM units in one row cover the iref pin, about 1.4 um above it, and a metal3 pad there sits inside the 1.34 um that the MIM needs.
+- Fix: the row stands 0.5 um higher, iref leaves the cell on metal4 southward, and the macro's via stack to metal3 sits 0.8 um below the pin.
+
+## Mode-1 step off centre with quarter-width load switches
+
+- Failed: with the load's switches at a quarter width and the branch halves at 2.05 and 5.31 um, step1 ran from -6.11 to -6.78 dB over the corners, 0.78 dB from -6 at ss_cold (`signoff sim signoff/codina.toml ac --corner CORNER --schematic`).
+- Cause: branch A pulled too hard in mode 1. The mixer's 200 ohm dominates the output load, so the branches only trim the step that the mirror and the CS steering set.
+- Fix: halves of 5.1 um for branch A (3.0 kohm with its switch) and 1.9 um for B (1.7 kohm). step1 then runs from -5.60 to -6.42 dB and step2 from -11.47 to -12.51 dB on schematic cells, with the mode-0 gain at 16.00 dB at tt. On the macro extraction the CI run gives -5.56 to -6.41 dB and -11.40 to -12.50 dB.
+
+## Load's off-switch coupling after extraction
+
+- Open: the extracted load costs mode 0 another 0.17 dB of gain at 862 MHz at tt (16.00 to 15.83 dB, the other cells on schematic, a scratch configuration with only the load extracted).
+- Cause: 22 fF between the two sides of branch A's switch and 12 fF across branch B's, between the generator's full-metal fingers. Metal2 bands of 1 um in place of 2 um only took branch A's to 20.9 fF, so 2 um is kept. The gain row keeps 1.3 dB of margin at ff_hot.
+
+## Load layout slip
+
+- load, DRC: 0.11 um of metal2 between the output line's via2 pad and the nfet ring's riser beside it (`signoff run signoff/load.toml --only drc,lvs`). The output line stands 0.6 um from the ring line.
