@@ -76,7 +76,7 @@ The rows come from `signoff run signoff/codina.toml`, from the six drawn cells' 
 
 @RUN@
 
-The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from Magic's hierarchical extraction of the drawn macro: the six instances under their schematic names and the routes as capacitors. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
+The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from the drawn macro: the six instances under their schematic names as Magic's hierarchical extraction connects them, and the routes as capacitors, taken from the macro's flattened extraction less the blocks' own. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
 
 @ROWS@
 

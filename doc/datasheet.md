@@ -32,8 +32,22 @@ Each half inverts, so the p input drives outn and the macro is non-inverting fro
 | iref | in | reference current, sunk by the macro |
 | trim0..trim3 | in | trim code, binary, trim3 is the MSB, high is 1 |
 | test | in | high switches the CS gates to their bias, low in operation |
+| gain0, gain1 | in | gain mode, 2 gain1 + gain0, high is 1 |
 
-The trim pins and the test pin are static CMOS levels.
+The trim, test and gain pins are static CMOS levels.
+
+## Gain modes
+
+The tuner's AGC steps the gain down on strong channels through gain1 and gain0. Modes 1 and 2 scale both paths after their transconductors by a half and a quarter: the mirror keeps 15 or 8 of its 30 fixed units and its trim groups take the code shifted right by one or two bits, and the CS cascode sends two or one of its four segments to the output and the rest to a dump. The code that the production trim picks in mode 0 therefore keeps the noise cancelled in every mode, and the input match does not move. Mode 3 acts exactly as mode 2 until the bypass attenuator exists. Every row of the specification is judged in mode 0.
+
+| gain1 | gain0 | Mode | Gain from mode 0 | Mirror ratio N |
+|---|---|---|---|---|
+| 0 | 0 | 0 | | (30 + code)/12 |
+| 0 | 1 | 1 | about -6 dB | (15 + code/2)/12, rounded down |
+| 1 | 0 | 2 | about -12 dB | (8 + code/4)/12, rounded down |
+| 1 | 1 | 3, as 2 | about -12 dB | (8 + code/4)/12, rounded down |
+
+The rows of the modes (steps, S11, NF, IIP3, CM margin and the model's gain error in modes 1 and 2) are the project's own, at every corner with the corner's picked code, and stand in the table below beside the specification's.
 
 ## Operating conditions
 
@@ -75,41 +89,62 @@ The rows come from `signoff run signoff/codina.toml`, from the six drawn cells' 
 | `signoff sim signoff/codina.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure curves |
 | `signoff sim signoff/codina.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot | noise figure against code |
 
-The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from Magic's hierarchical extraction of the drawn macro: the six instances under their schematic names and the routes as capacitors. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
+The LNA rows are simulated on the macro's extraction. Each of the six blocks is Magic's capacitance-only extraction of its own layout with parallel fingers joined, and the top level comes from the drawn macro: the six instances under their schematic names as Magic's hierarchical extraction connects them, and the routes as capacitors, taken from the macro's flattened extraction less the blocks' own. signoff's own table labels these rows "on the schematic", although the decks of the run hold only extracted netlists. Each cell's own row is simulated on that cell's extracted netlist alone, loaded by its next stage, and the macro's own row on its flat extraction.
 
 | Row | Figure | Limit | Typical, tt | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| `gain` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 dB | 15.16 dB | 13.77 dB | ff_hot | met | macro extraction |
-| `s11` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 dB | -9.011 dB | -8.168 dB | ss_cold | met | macro extraction |
-| `nf` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 dB | 4.323 dB | 5.176 dB | ff_hot | missed | macro extraction |
-| `nf_stretch` | Stretch: SSB noise figure at typical, greatest over 100 to 862 MHz | at most 3.5 dB | 4.323 dB | 4.323 dB | tt | missed, stretch | macro extraction |
-| `trim` | Noise figure at 500 MHz at the picked code, above the best of all 16 codes, 27 C and 1.8 V | at most 0.2 dB | 0.056 dB | 0.102 dB | ss_cold | met | macro extraction |
-| `trim_mismatch` | As trim, for each fixed-seed mismatch sample at the typical corner | at most 0.2 dB | 0.053 dB, mean of 20 samples | 0.080 dB | tt sample 18 | met | macro extraction |
-| `iip2` | IIP2, tones at 100 and 140 MHz, product at 240 MHz, worst mismatch sample at typical | at least 25 dBm | 47.24 dBm, mean of 20 samples | 40.40 dBm | tt sample 12 | met | macro extraction |
-| `iip3` | IIP3, tones at 400 and 440 MHz | at least -12 dBm | 1.310 dBm | 0.770 dBm | ff_cold | met | macro extraction |
-| `iip3_stretch` | Stretch: IIP3 at typical, tones at 400 and 440 MHz | at least -8 dBm | 1.310 dBm | 1.310 dBm | tt | met, stretch | macro extraction |
+| `gain` | Differential voltage gain, input pins to the 200 ohm and 1 pF load, least over 48 to 862 MHz | at least 12 dB | 14.66 dB | 13.31 dB | ff_hot | met | macro extraction |
+| `s11` | Input reflection against 100 ohm differential, greatest over 48 to 862 MHz | at most -8 dB | -8.965 dB | -8.123 dB | ss_cold | met | macro extraction |
+| `nf` | SSB noise figure from .noise, source at 290 K, greatest over 100 to 862 MHz | at most 4.5 dB | 4.350 dB | 5.204 dB | ff_hot | missed | macro extraction |
+| `nf_stretch` | Stretch: SSB noise figure at typical, greatest over 100 to 862 MHz | at most 3.5 dB | 4.350 dB | 4.350 dB | tt | missed, stretch | macro extraction |
+| `trim` | Noise figure at 500 MHz at the picked code, above the best of all 16 codes, 27 C and 1.8 V | at most 0.2 dB | 0.056 dB | 0.103 dB | ss_cold | met | macro extraction |
+| `trim_mismatch` | As trim, for each fixed-seed mismatch sample at the typical corner | at most 0.2 dB | 0.065 dB, mean of 20 samples | 0.092 dB | tt sample 12 | met | macro extraction |
+| `iip2` | IIP2, tones at 100 and 140 MHz, product at 240 MHz, worst mismatch sample at typical | at least 25 dBm | 51.94 dBm, mean of 20 samples | 44.48 dBm | tt sample 2 | met | macro extraction |
+| `iip3` | IIP3, tones at 400 and 440 MHz | at least -12 dBm | 1.340 dBm | 1.220 dBm | ss_hot | met | macro extraction |
+| `iip3_stretch` | Stretch: IIP3 at typical, tones at 400 and 440 MHz | at least -8 dBm | 1.340 dBm | 1.340 dBm | tt | met, stretch | macro extraction |
 | `power` | Supply power at the highest trim code, taken from a transient | at most 35 mW | 33.67 mW | 33.67 mW | tt | met | macro extraction |
-| `cm_stability` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 deg | 73.23 deg | 56.15 deg | ss_cold | met | macro extraction |
-| `function_tt` | Main function: gain of a 100 MHz tone after power-up from 0 V, typical corner alone | at least 12 dB | 18.32 dB | 18.32 dB | tt | met | macro extraction |
-| `function` | Main function: gain of a 100 MHz tone after power-up from 0 V, every corner | at least 12 dB | 18.32 dB | 16.46 dB | ff_hot | met | macro extraction |
-| `model` | Verilog-A model against transistors, gain at 500 MHz, greatest error over the 16 codes | at most 0.5 dB | 0.142 dB | 0.142 dB | ss_cold | met | model against the macro extraction |
+| `cm_stability` | Phase margin of the common-mode loop, worse of trim codes 0 and 15 | at least 45 deg | 66.74 deg | 56.49 deg | ss_hot | met | macro extraction |
+| `function_tt` | Main function: gain of a 100 MHz tone after power-up from 0 V, typical corner alone | at least 12 dB | 18.30 dB | 18.30 dB | tt | met | macro extraction |
+| `function` | Main function: gain of a 100 MHz tone after power-up from 0 V, every corner | at least 12 dB | 18.30 dB | 16.43 dB | ff_hot | met | macro extraction |
+| `model` | Verilog-A model against transistors, gain at 500 MHz, greatest error over the 16 codes | at most 0.5 dB | 0.053 dB | 0.055 dB | ff_hot | met | model against the macro extraction |
+| `step1` | Gain step of mode 1 from mode 0, the worst over 48 to 862 MHz | -7 to -5 dB | -5.755 dB | -5.561 dB | ff_cold | met | macro extraction |
+| `step2` | Gain step of mode 2 from mode 0, the worst over 48 to 862 MHz | -13.5 to -10.5 dB | -11.65 dB | -11.40 dB | ff_cold | met | macro extraction |
+| `s11_mode1` | Input reflection in mode 1, greatest over 48 to 862 MHz | at most -8 dB | -9.004 dB | -8.159 dB | ss_cold | met | macro extraction |
+| `s11_mode2` | Input reflection in mode 2, greatest over 48 to 862 MHz | at most -8 dB | -9.024 dB | -8.180 dB | ss_cold | met | macro extraction |
+| `nf_mode1` | SSB noise figure in mode 1, greatest over 100 to 862 MHz | at most 8 dB | 6.000 dB | 6.997 dB | ff_hot | met | macro extraction |
+| `nf_mode2` | SSB noise figure in mode 2, greatest over 100 to 862 MHz | at most 14 dB | 8.405 dB | 9.535 dB | ff_hot | met | macro extraction |
+| `iip3_mode1` | IIP3 in mode 1, tones at 400 and 440 MHz | at least -12 dBm | 3.420 dBm | 0.510 dBm | ss_cold | met | macro extraction |
+| `iip3_mode2` | IIP3 in mode 2, tones at 400 and 440 MHz | at least -12 dBm | 5.910 dBm | 0.120 dBm | ss_hot | met | macro extraction |
+| `cm_stability_mode1` | Phase margin of the common-mode loop in mode 1, worse of trim codes 0 and 15 | at least 45 deg | 69.51 deg | 64.38 deg | ss_cold | met | macro extraction |
+| `cm_stability_mode2` | Phase margin of the common-mode loop in mode 2, worse of trim codes 0 and 15 | at least 45 deg | 70.94 deg | 62.22 deg | ss_cold | met | macro extraction |
+| `model_mode1` | Verilog-A model against transistors in mode 1, gain at 500 MHz, greatest error at codes 0, 8 and 15 | at most 0.5 dB | 0.171 dB | 0.247 dB | ff_cold | met | macro extraction |
+| `model_mode2` | Verilog-A model against transistors in mode 2, gain at 500 MHz, greatest error at codes 0, 8 and 15 | at most 0.5 dB | 0.157 dB | 0.163 dB | ff_cold | met | macro extraction |
 | `load:rl` | Differential resistance of the load | 1700 to 2700 ohm | 2235 ohm | 2599 ohm | ss_hot | met | extracted cell |
+| `load:rl_mode1` | Differential resistance of the load in mode 1 | 963 to 1605 ohm | 1284 ohm | 1499 ohm | ss_hot | met | extracted cell |
+| `load:rl_mode2` | Differential resistance of the load in mode 2 | 543 to 904 ohm | 723.4 ohm | 591.3 ohm | ff_cold | met | extracted cell |
 | `cg_pair:rin` | Differential input resistance at 100 MHz, diode nodes loaded by the mirror | 80 to 120 ohm | 104.8 ohm | 81.46 ohm | ff_cold | met | extracted cell |
-| `cs_pair:gm` | Differential transconductance k gm2 from the pins to the outputs at 100 MHz, test low | at least 50 mS | 58.52 mS | 51.75 mS | ff_hot | met | extracted cell |
+| `cs_pair:gm` | Differential transconductance k gm2 from the pins to the outputs at 100 MHz, test low | at least 50 mS | 58.44 mS | 51.64 mS | ff_hot | met | extracted cell |
+| `cs_pair:ratio1` | Output current of mode 1 against mode 0, worst of 48, 100, 500 and 862 MHz | 0.47 to 0.53 | 0.492 | 0.488 | ff_hot | met | extracted cell |
+| `cs_pair:ratio2` | Output current of mode 2 against mode 0, worst of 48, 100, 500 and 862 MHz | 0.23 to 0.27 | 0.250 | 0.248 | ss_cold | met | extracted cell |
+| `cs_pair:i2_shift` | Change of I2 in modes 1 and 2 against mode 0 | at most 1 % | 0.161 % | 0.346 % | ff_hot | met | extracted cell |
 | `mirror:ratio` | Mirror ratio at code 8, output over diode current, the worse of the two sides | 3.04 to 3.29 | 3.199 | 3.200 | ff_hot | met | extracted cell |
-| `cmfb:cm_offset` | Output CM from the diode level, loop closed, 0.4 and 1.2 mA excess per side, the worse | at most 25 mV | 10.56 mV | 22.08 mV | ff_hot | met | extracted cell |
+| `mirror:ratio_mode1` | Mirror ratio in mode 1 at code 8, the worse of the two sides | 1.52 to 1.65 | 1.599 | 1.600 | ff_hot | met | extracted cell |
+| `mirror:ratio_mode2` | Mirror ratio in mode 2 at code 8, the worse of the two sides | 0.8 to 0.867 | 0.842 | 0.843 | ff_hot | met | extracted cell |
+| `cmfb:cm_offset` | Output CM from the diode level, loop closed, 0.4 and 1.2 mA excess per side, the worse | at most 25 mV | 10.40 mV | 22.63 mV | ff_hot | met | extracted cell |
+| `cmfb:cm_offset_mode1` | Output CM from the diode level in mode 1, 0.2 and 0.6 mA excess per side, the worse | at most 25 mV | 6.902 mV | 15.54 mV | ff_hot | met | extracted cell |
+| `cmfb:cm_offset_mode2` | Output CM from the diode level in mode 2, 0.1 and 0.3 mA excess per side, the worse | at most 25 mV | 6.130 mV | 10.62 mV | ff_cold | met | extracted cell |
 | `bias:i1` | CG current of each side set by vbsink and vbcg, drains held at 1.2 V | 1.81 to 1.92 mA | 1.906 mA | 1.912 mA | ss_hot | met | extracted cell |
-| `codina_lna:gain` | Differential voltage gain at 100 MHz and trim code 8, macro extracted flat | at least 12 dB | 18.19 dB | 16.17 dB | ff_hot | met | extracted macro, flat |
-| `codina_lna:area` | Area of the macro's outline | at most 250000 um2 |  | 242352 um2 | the bounding box of codina_lna | met | extracted macro, flat |
+| `codina_lna:gain` | Differential voltage gain at 100 MHz and trim code 8, macro extracted flat | at least 12 dB | 18.17 dB | 16.15 dB | ff_hot | met | extracted macro, flat |
+| `codina_lna:area` | Area of the macro's outline | at most 250000 um2 |  | 247286 um2 | the bounding box of codina_lna | met | extracted macro, flat |
 
 Typical is the figure at tt, and for a row judged only on mismatch samples it is the mean of the samples. Worst is the figure nearest the limit, as signoff picks it.
 
 ### Unmet rows
 
-- `nf` is missed. Its worst figure is 5.176 dB at ff_hot, against at most 4.5 dB (tt 4.323, ss_cold 3.563, ss_hot 4.927, ff_cold 3.862, ff_hot 5.176 dB).
-- `nf_stretch`, a stretch row, is missed. Its worst figure is 4.323 dB at tt, against at most 3.5 dB.
+- `nf` is missed. Its worst figure is 5.204 dB at ff_hot, against at most 4.5 dB (tt 4.350, ss_cold 3.564, ss_hot 4.958, ff_cold 3.863, ff_hot 5.204 dB).
+- `nf_stretch`, a stretch row, is missed. Its worst figure is 4.350 dB at tt, against at most 3.5 dB.
 
-The noise figure row is open at the hot corners, and at tt by 0.01 dB at 862 MHz, and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Four attempts on the levers that remain are recorded in the design failures note (doc/failures.md, section Noise figure at the hot corners), and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
+The noise figure row is open at the hot corners and stands in signoff/pending. Every device's thermal noise rises with temperature while the source stays at 290 K, and at ff_hot the low resistors also cut every degeneration drop. The CS channel noise is held near its floor by the cancelling condition N = k gm2 Rs and by the pin capacitance that S11 allows. Seven attempts on the levers that remain are recorded, one a file, under doc/attempts/nf/, and the per-device split is in the noise breakdown (doc/noise_breakdown.md). The stretch noise figure is printed and gates nothing.
 
 Outside the five corners, the crossings of the specification's ranges are run once by `make crossings` and recorded in doc/crossings.md. There the noise figure also misses at the hot crossings, and cg_pair's Rin is above its range at the fast process with high resistors at 85 C. Both stand in signoff/pending.
 
@@ -143,13 +178,13 @@ The table gives the code that the tester picks at each corner in `signoff run si
 
 | Corner | Picked code | Best code | Code of least CG noise | NF excess at the pick | Excess at code 8 | Drift to the corner |
 |---|---|---|---|---|---|---|
-| tt | 10 | 15 | 9 | 0.056 dB | 0.087 dB | 0.000 dB |
-| ss_cold | 8 | 15 | 11 | 0.102 dB | 0.102 dB | -0.667 dB |
-| ss_hot | 8 | 15 | 11 | 0.102 dB | 0.102 dB | 0.570 dB |
-| ff_cold | 14 | 15 | 11 | 0.010 dB | 0.091 dB | -0.758 dB |
-| ff_hot | 14 | 15 | 11 | 0.010 dB | 0.091 dB | 0.656 dB |
+| tt | 10 | 15 | 9 | 0.056 dB | 0.088 dB | 0.000 dB |
+| ss_cold | 8 | 15 | 11 | 0.103 dB | 0.103 dB | -0.668 dB |
+| ss_hot | 8 | 15 | 11 | 0.103 dB | 0.103 dB | 0.572 dB |
+| ff_cold | 14 | 15 | 11 | 0.010 dB | 0.092 dB | -0.760 dB |
+| ff_hot | 14 | 15 | 11 | 0.010 dB | 0.092 dB | 0.658 dB |
 
-Over the 20 mismatch samples at tt the tester picks codes 8 to 13, and code 10 most often.
+Over the 20 mismatch samples at tt the tester picks codes 7 to 12, and code 10 most often.
 
 The picked code is not the code of least CG noise. The CG sink's output resistance shunts the input node, which moves the ratio rule away from the cancelling point, and the test switch leaves part of the CS path live while test is high (the trim bench prints that share as cs_leak). The trim row holds nonetheless, because the noise figure changes slowly with the code.
 
@@ -159,11 +194,11 @@ Noise figure at 500 MHz against the code, macro extraction, from `signoff sim si
 
 ## Verilog-A model
 
-model/codina.va is one side of the LNA at one trim code, continuous-time Verilog-A compiled by OpenVAF (`make model` writes build/model/codina.osdi). model/codina.spice joins two sides and RL into a subcircuit `codina_lna` with the pins of the macro, so a system deck can swap it for the transistors. The trim code is the parameter `code`, and the model is the LNA with test low. Per side,
+model/codina.va is one side of the LNA at one trim code, continuous-time Verilog-A compiled by OpenVAF (`make model` writes build/model/codina.osdi). model/codina.spice joins two sides and RL into a subcircuit `codina_lna` with the pins of the macro, so a system deck can swap it for the transistors. The trim code is the parameter `code` and the gain mode the parameter `mode`, and the model is the LNA with test low. Per side,
 
-    i_out = -(N(code) * g1 * gd / (gd + gds + s*cd) + kgm2 / (1 + s/(2*pi*fcs))) * v
+    i_out = -(N(mode, code) * g1 * gd / (gd + gds + s*cd) + share(mode) * kgm2 / (1 + s/(2*pi*fcs))) * v
 
-with v the pin voltage, N(code) from the mirror's four binary groups, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise.
+with v the pin voltage, N(mode, code) from the fixed units that the mode keeps and the mirror's four binary groups on the shifted code, share(mode) the CS cascode's share of 1, 1/2 or 1/4, cfb of the output units loading the diode node with the output swing, and the output admittance growing with N. Each path has a second- and a third-order term in v, and each block a noise current with a white and a flicker part (CS pair, sinks, CG device, diode side, fixed and trimmed output units, CM sinks). RL is a resistor with its thermal noise, with the load's mode branches in parallel in modes 1 and 2.
 
 The model bench (`tclsh bench/model.tcl`, the bench of the model row) fits every parameter at the corner from cg_pair driving the mirror, cs_pair with its outputs held, and load and cmfb at the outputs, each loaded as in the LNA, on the same netlists as the rows. It writes them as `.model` cards to codina_parameters.spice in its run folder (build/signoff/codina.sim.model/spec/model/CORNER/ after `signoff sim signoff/codina.toml model --corner CORNER`). A deck then needs
 
@@ -174,43 +209,44 @@ The model bench (`tclsh bench/model.tcl`, the bench of the model row) fits every
     .include model/codina.spice
     .include codina_parameters.spice
 
-The bench then runs the model and the transistor LNA in the board fixture at 500 MHz at all 16 codes. The table gives the fitted figures and the greatest gap at each corner in `signoff run signoff/codina.toml`.
+The bench then runs the model and the transistor LNA in the board fixture at 500 MHz at all 16 codes in mode 0, and at codes 0, 8 and 15 in modes 1 and 2. The table gives the fitted figures and the greatest gap at each corner in `signoff run signoff/codina.toml`.
 
 | Corner | g1, mS | k gm2, mS | N at code 8 | Diode-node pole, GHz | RL, ohm | Gain error at 500 MHz, dB | Worst code |
 |---|---|---|---|---|---|---|---|
-| tt | 18.55 | 58.73 | 2.791 | 1.592 | 2236 | 0.142 | 0 |
-| ss_cold | 17.80 | 66.33 | 2.891 | 1.794 | 2458 | 0.142 | 0 |
-| ss_hot | 16.41 | 57.03 | 2.861 | 1.380 | 2599 | 0.141 | 0 |
-| ff_cold | 23.80 | 72.92 | 2.667 | 1.960 | 1876 | 0.118 | 2 |
-| ff_hot | 16.34 | 51.94 | 2.645 | 1.640 | 1983 | 0.130 | 0 |
+| tt | 18.55 | 58.65 | 2.791 | 1.597 | 2236 | 0.053 | 0 |
+| ss_cold | 17.80 | 66.26 | 2.892 | 1.809 | 2458 | 0.039 | 0 |
+| ss_hot | 16.41 | 56.97 | 2.861 | 1.385 | 2599 | 0.036 | 0 |
+| ff_cold | 23.80 | 72.80 | 2.667 | 1.965 | 1876 | 0.049 | 6 |
+| ff_hot | 16.34 | 51.84 | 2.645 | 1.643 | 1983 | 0.055 | 0 |
 
 The model and the transistors sit in the same board fixture, so the gap is the model's own. N at code 8 is the mirror's current ratio at RF into an output held at a fixed level, below the DC ratio of the mirror's own row (3.20 at tt in the table above), because the output units' conductance draws current of its own when the output follows the diode node. g1 is the CG drain current over the pin voltage with the diode loading the drain. At a mismatch sample each block deck draws its own sample, so a fitted sample is another instance than the transistor LNA of the same run, and the model row is judged at the corners alone. The long records that only the model can afford (IIP2 and IIP3 across the band, the noise figure against code and temperature, the gain against code) are in doc/records.md, which `make records` writes.
 
 ## Layout
 
-The Magic scripts under layout/ (one a block, one for the macro) draw the six blocks in Magic from the kit's device generators and assembles the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
+The Magic scripts under layout/ (one a block, one for the macro) draw the six blocks in Magic from the kit's device generators and assemble the macro from them, with every route a strap at a stated coordinate. `make layout` writes one GDS a cell and the macro's LEF abstract (build/layout/codina_lna.lef). `signoff run signoff/CELL.toml` runs DRC, LVS and extraction on each cell and then its own row, and `signoff run signoff/codina_lna.toml` does the same for the macro with the LEF check, all in the table above.
 
-The macro is 594 x 408 um (242,352 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
+The macro is 642.3 x 385 um (247,286 um2). The blocks sit in signal order from west to east about the horizontal axis, the p half south: Cc and the CS pair at the input pins, the CG pair, the mirror, then the load and the CM loop at the output pins, with bias on the south side under a channel of its own lines. vdd (metal5) and vss (metal4) run as a stacked ring 4 um wide, 2 um inside the outline, with straps into each block. Coordinates are those of the LEF, with the lower left corner at (0, 0).
 
 | Pin | Layer | Edge | Centre (um) |
 |---|---|---|---|
-| inp | metal3 | west | 4.5, 203.75 |
-| inn | metal3 | west | 4.5, 322.25 |
-| outp | metal3 | east | 589.0, 301.0 |
-| outn | metal3 | east | 589.0, 225.0 |
-| iref | metal3 | south | 206.7, 4.1 |
-| trim3, trim2, trim1, trim0 | metal2 | south | 122.0, 125.0, 128.0, 131.0 at 0.5 |
-| test | metal2 | south | 134.0, 0.5 |
+| inp | metal3 | west | 4.5, 180.75 |
+| inn | metal3 | west | 4.5, 299.25 |
+| outp | metal3 | east | 637.3, 278.0 |
+| outn | metal3 | east | 637.3, 202.0 |
+| iref | metal3 | south | 229.52, 3.45 |
+| trim3, trim2, trim1, trim0 | metal2 | south | 144.8, 147.8, 150.8, 153.8 at 0.5 |
+| test | metal2 | south | 156.8, 0.5 |
+| gain0, gain1 | metal2 | south | 159.8, 162.8 at 0.5 |
 | vdd | metal5 | ring | 2 to 6 um inside each edge |
 | vss | metal4 | ring | 2 to 6 um inside each edge |
 
 | Cell | Matching |
 |---|---|
-| load | one straight res_high_po |
+| load | RL a straight res_high_po, the two mode branches beside it, each half of a branch mirrored about its switch |
 | cg_pair | p and n halves in mirror image |
-| cs_pair | p and n halves in mirror image, M2 and its cascode in one diffusion, Cc with its bottom plate on the CS gate |
-| mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units |
-| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis |
+| cs_pair | p and n halves in mirror image, M2 and its cascode segments in one diffusion with the dump devices above their segments, the dump diode on the axis, Cc with its bottom plate on the CS gate |
+| mirror | common centroid in both dimensions, p and n units interleaved, in a ring of dummy units; each fixed group of 15, 8 and 7 units with its centroid on the array's centre |
+| cmfb | the DDA's input pairs as a common-centroid quad, the load mirror and the two M5 sinks in mirror image about the axis, each tail's 1, 2 and 5 unit groups spread along one row |
 | bias | the vbtail copies in one row between dummies, the sink replica beside the PMOS reference on equal degenerations, the CS replica beside its cascode replica |
 
 The pictures show the drawn layouts as `make layout` writes them, rendered by `make pictures`.
