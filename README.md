@@ -30,9 +30,9 @@ A tuner's AGC lowers the front end's gain on strong channels before the mixer cl
 | 1 | 0 | 2 | 8 | trim2, trim3, off, off | 1 | A and B |
 | 1 | 1 | 3, as 2 | 8 | trim2, trim3, off, off | 1 | A and B |
 
-A behavioural model in Verilog-A (model/codina.va, one side at one trim code, and model/codina.spice, the macro with its pins) gives the gain, noise and second- and third-order distortion at each code. The model bench fits its parameters to block simulations at each corner and holds the model to the transistor LNA at 500 MHz at all 16 codes. The datasheet is doc/datasheet.md, and the long records that use the model are in doc/records.md.
+A behavioural model in Verilog-A (model/codina.va, one side at one trim code, and model/codina.spice, the macro with its pins) gives the gain, noise and second- and third-order distortion at each code. The model bench fits its parameters to block simulations at each corner and holds the model to the transistor LNA at 500 MHz at all 16 codes. The model takes the gain mode as a parameter beside the code. The datasheet is doc/datasheet.md, and the long records that use the model are in doc/records.md, which were made in mode 0 on the fourth release's macro and not run again for the gain modes.
 
-The whole macro is drawn in Magic Tcl and is 594 x 408 um (0.242 mm2), with its LEF abstract for the tuner chip's floorplan. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from a hierarchical extraction of the drawn macro.
+The whole macro is drawn in Magic Tcl and is 642.3 x 385 um (0.247 mm2), with its LEF abstract for the tuner chip's floorplan, every pin of which carries its direction and use. Every row of the specification is simulated on the macro's own extraction: each block extracted from its layout, and the routes between them from the extraction of the drawn macro.
 
 ## Pins
 
