@@ -29,54 +29,6 @@ proc cmfb_place {cell x y orientation} {
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
 }
 
-# A MOS whose gate contacts are joined by a row along each end of the fingers and a bar over
-# the ring's left side. Strips of parity upper go to a metal2 band along the top of the fingers
-# and the others to one along the bottom. With tie, the ring's right side is contacted and
-# joined to the band of the even strips, which hold the source; contact alone contacts it.
-proc cmfb_mos {cell generator width length fingers upper band tie {contact ""}} {
-    load $cell -silent
-    set finger [expr {double($width) / $fingers}]
-    set overrides [list w $finger l $length nf $fingers]
-    if {$contact eq ""} {
-        set contact $tie
-    }
-    if {$contact} {
-        lappend overrides viagr 100
-    }
-    device $generator $overrides
-    lassign [property FIXED_BBOX] x1 y1 x2 y2
-    property FIXED_BBOX ""
-    set ring_x [expr {($x2 - $x1) / 2.0 / [um 1]}]
-    set ring_y [expr {($y2 - $y1) / 2.0 / [um 1]}]
-    set pitch [finger_pitch $length]
-    set half [expr {$finger / 2.0}]
-    set first [expr {-$fingers * $pitch / 2.0}]
-    set last [expr {-$first}]
-
-    # gate rows and bar
-    set row_end [expr {$last - $pitch / 2.0 + max(0.145, $length / 2.0 - 0.02)}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {$half + 0.16}] $row_end [expr {$half + 0.435}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] $row_end [expr {-$half - 0.16}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] [expr {-$ring_x + 0.2}] [expr {$half + 0.435}]
-
-    # strips to bands
-    mos_bands $fingers $pitch $half $band $upper
-
-    # ring to the source band
-    if {$tie} {
-        if {$upper} {
-            set y1 [expr {-$half}]
-        } else {
-            set y1 [expr {$half - $band}]
-        }
-        set y2 [expr {$y1 + $band}]
-        strap metal2 $last $y1 [expr {$ring_x + 0.16}] $y2
-        strap metal1 [expr {$ring_x - 0.16}] $y1 [expr {$ring_x + 0.16}] $y2
-        strap via1 [expr {$ring_x - 0.13}] [expr {$y1 + 0.05}] [expr {$ring_x + 0.13}] [expr {$y2 - 0.05}]
-    }
-    return [dict create ring_x $ring_x ring_y $ring_y half $half first $first last $last]
-}
-
 # A tail: one pfet row of unit fingers with the source band on top tied to the ring. Each
 # finger's gate is named in gates: inner fingers take a via at their top contact, outer fingers
 # a metal1 riser to a second line above it, and the foot finger a riser below the ring. Returns
@@ -200,10 +152,10 @@ proc draw_cmfb {} {
     set switch_y -29.0          ;# decode and switch row
 
     # CHILD CELLS
-    set input [cmfb_mos cmfb_input sky130_fd_pr__pfet_01v8 $input_width $input_length $input_fingers 1 2.0 1]
+    set input [ringed_mos cmfb_input sky130_fd_pr__pfet_01v8 $input_width $input_length $input_fingers 1 2.0 1]
     set tail [cmfb_tail cmfb_tail $unit_width $tail_length $tail_gates 1.5]
-    set mirror [cmfb_mos cmfb_load sky130_fd_pr__nfet_01v8 $load_width $load_length 1 1 2.0 1]
-    set sink [cmfb_mos cmfb_sink sky130_fd_pr__nfet_01v8 $sink_width $sink_length $sink_fingers 1 2.0 0]
+    set mirror [ringed_mos cmfb_load sky130_fd_pr__nfet_01v8 $load_width $load_length 1 1 2.0 1]
+    set sink [ringed_mos cmfb_sink sky130_fd_pr__nfet_01v8 $sink_width $sink_length $sink_fingers 1 2.0 0]
     lassign [cmfb_resistor cmfb_degeneration $degeneration_width $degeneration_length] resistor_ring body
     lassign [cmfb_compensation $compensation_side $compensation_units $vss_tab_y $south] plate_x plate_top
     set shapes [dict create]
@@ -214,7 +166,7 @@ proc draw_cmfb {} {
             cmfb_series_p sky130_fd_pr__pfet_01v8 $logic_p 1 0.8 0 0 \
             cmfb_supply_p sky130_fd_pr__pfet_01v8 $logic_p 0 0.8 1 1 \
             cmfb_pullup_p sky130_fd_pr__pfet_01v8 $pullup_p 1 0.4 1 1] {
-        set shape [cmfb_mos $cell $generator $width 0.15 1 $upper $band $tie $contact]
+        set shape [ringed_mos $cell $generator $width 0.15 1 $upper $band $tie $contact]
         dict set shapes $cell [dict merge $shape [dict create band $band]]
     }
 

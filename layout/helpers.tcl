@@ -148,3 +148,48 @@ proc mim_array {cell side columns rows} {
 }
 
 # Cc: the array's top bar is the input pin, and a second metal3 strap joins the bottom plates
+
+# A MOS whose gate contacts are joined by a row along each end of the fingers and a bar over
+# the ring's left side. Strips of parity upper go to a metal2 band along the top of the fingers
+# and the others to one along the bottom. With tie, the ring's right side is contacted and
+# joined to the band of the even strips, which hold the source; contact alone contacts it.
+proc ringed_mos {cell generator width length fingers upper band tie {contact ""}} {
+    load $cell -silent
+    set finger [expr {double($width) / $fingers}]
+    set overrides [list w $finger l $length nf $fingers]
+    if {$contact eq ""} {
+        set contact $tie
+    }
+    if {$contact} {
+        lappend overrides viagr 100
+    }
+    device $generator $overrides
+    lassign [ring_half] ring_x ring_y
+    set pitch [finger_pitch $length]
+    set half [expr {$finger / 2.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set last [expr {-$first}]
+
+    # gate rows and bar
+    set row_end [expr {$last - $pitch / 2.0 + max(0.145, $length / 2.0 - 0.02)}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {$half + 0.16}] $row_end [expr {$half + 0.435}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] $row_end [expr {-$half - 0.16}]
+    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] [expr {-$ring_x + 0.2}] [expr {$half + 0.435}]
+
+    # strips to bands
+    mos_bands $fingers $pitch $half $band $upper
+
+    # ring to the source band
+    if {$tie} {
+        if {$upper} {
+            set y1 [expr {-$half}]
+        } else {
+            set y1 [expr {$half - $band}]
+        }
+        set y2 [expr {$y1 + $band}]
+        strap metal2 $last $y1 [expr {$ring_x + 0.16}] $y2
+        strap metal1 [expr {$ring_x - 0.16}] $y1 [expr {$ring_x + 0.16}] $y2
+        strap via1 [expr {$ring_x - 0.13}] [expr {$y1 + 0.05}] [expr {$ring_x + 0.13}] [expr {$y2 - 0.05}]
+    }
+    return [dict create ring_x $ring_x ring_y $ring_y half $half first $first last $last]
+}

@@ -8,44 +8,6 @@
 # between the decode's columns join the two groups. Nothing stands north of RL, where the macro
 # takes vss up from the ring's top line.
 
-# A MOS with gate rows at both ends of the fingers joined by a bar over the ring's left side, and
-# strips of parity upper on a metal2 band along the top. With contact, the ring's right side
-# carries metal1; with tie, it also joins the band of the even strips.
-proc load_mos {cell generator width fingers upper band contact tie} {
-    load $cell -silent
-    set finger [expr {double($width) / $fingers}]
-    set overrides [list w $finger l 0.15 nf $fingers]
-    if {$contact} {
-        lappend overrides viagr 100
-    }
-    device $generator $overrides
-    lassign [ring_half] ring_x ring_y
-    set pitch [finger_pitch 0.15]
-    set half [expr {$finger / 2.0}]
-    set last [expr {$fingers * $pitch / 2.0}]
-
-    # gate rows and bar
-    set row_end [expr {$last - $pitch / 2.0 + 0.145}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {$half + 0.16}] $row_end [expr {$half + 0.435}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] $row_end [expr {-$half - 0.16}]
-    strap metal1 [expr {-$ring_x - 0.2}] [expr {-$half - 0.435}] [expr {-$ring_x + 0.2}] [expr {$half + 0.435}]
-
-    mos_bands $fingers $pitch $half $band $upper
-
-    if {$tie} {
-        if {$upper} {
-            set y1 [expr {-$half}]
-        } else {
-            set y1 [expr {$half - $band}]
-        }
-        set y2 [expr {$y1 + $band}]
-        strap metal2 $last $y1 [expr {$ring_x + 0.16}] $y2
-        strap metal1 [expr {$ring_x - 0.16}] $y1 [expr {$ring_x + 0.16}] $y2
-        strap via1 [expr {$ring_x - 0.13}] [expr {$y1 + 0.05}] [expr {$ring_x + 0.13}] [expr {$y2 - 0.05}]
-    }
-    return [dict create ring_x $ring_x ring_y $ring_y half $half]
-}
-
 # metal2 from y to a metal3 track, with via2 at the track
 proc load_riser {x y track} {
     strap metal2 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
@@ -92,12 +54,12 @@ proc draw_load {} {
         xsbn load_bn sky130_fd_pr__nfet_01v8 $b_nfet 4 {rb1 rb2 m2 vss}]
     set shapes [dict create]
     foreach {name cell generator width fingers nets} $switches {
-        dict set shapes $cell [load_mos $cell $generator $width $fingers 1 2.0 1 0]
+        dict set shapes $cell [ringed_mos $cell $generator $width 0.15 $fingers 1 2.0 0 1]
     }
     # decode: one column a gate, its pfet over its nfet; pfet sources on top, nfet sources below
-    dict set shapes load_dp [load_mos load_dp sky130_fd_pr__pfet_01v8 2 1 0 0.8 1 1]
-    dict set shapes load_dp_ring [load_mos load_dp_ring sky130_fd_pr__pfet_01v8 2 1 1 0.8 1 0]
-    dict set shapes load_dn [load_mos load_dn sky130_fd_pr__nfet_01v8 1 1 1 0.4 1 1]
+    dict set shapes load_dp [ringed_mos load_dp sky130_fd_pr__pfet_01v8 2 0.15 1 0 0.8 1 1]
+    dict set shapes load_dp_ring [ringed_mos load_dp_ring sky130_fd_pr__pfet_01v8 2 0.15 1 1 0.8 0 1]
+    dict set shapes load_dn [ringed_mos load_dn sky130_fd_pr__nfet_01v8 1 0.15 1 1 0.4 1 1]
     set decode {
         load_dp {vdd d0 gain0 {}} load_dn {m0_decode vss_decode gain0 {}}
         load_dp_ring {m0 d0 gain1 vdd} load_dn {m0_decode vss_decode gain1 {}}
