@@ -48,6 +48,14 @@ The tuner's AGC steps the gain down on strong channels through gain1 and gain0. 
 
 The rows of the modes (steps, S11, NF, IIP3, CM margin and the model's gain error in modes 1 and 2) are the project's own, at every corner with the corner's picked code, and stand in the table below beside the specification's.
 
+The figures of each mode come from `bash .ci/run` (`signoff run signoff/codina.toml`) on the macro extraction, at tt with its picked code 10 and at the corner where each is worst. The supply current is the operating point of the cmloop bench at codes 0 and 15 at tt, with the 100 uA reference.
+
+| Mode | Gain at 100 MHz, tt | Gain at 862 MHz, tt and ff_hot | NF, 100 to 862 MHz, tt and ff_hot | S11, tt and ss_cold | IIP3, tt and worst | Supply current, tt, code 0 and 15 |
+|---|---|---|---|---|---|---|
+| 0 | 18.30 dB | 14.66, 13.31 dB | 4.35, 5.20 dB | -8.96, -8.12 dB | +1.34, +1.22 dBm (ss_hot) | 14.2, 18.7 mA |
+| 1 | 12.17 dB | 8.91, 7.66 dB | 6.00, 7.00 dB | -9.00, -8.16 dB | +3.42, +0.51 dBm (ss_cold) | 13.5, 15.6 mA |
+| 2 | 6.06 dB | 3.02, 1.85 dB | 8.40, 9.53 dB | -9.02, -8.18 dB | +5.91, +0.12 dBm (ss_hot) | 13.2, 14.1 mA |
+
 ## Operating conditions
 
 | Condition | Value |
