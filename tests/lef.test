@@ -11,7 +11,7 @@ set cases [file join $test_directory cases]
 # READER
 
 test pins-1.1 {a pin without DIRECTION and USE reads as a signal input} -body {
-    lef::pins $technology [file join $cases lef_no_use.lef]
+    lef::pins $technology [file join $cases lef_no_use.txt]
 } -result {vdd {SIGNAL INPUT} out {ANALOG OUTPUT}}
 
 test pins-1.2 {a missing LEF fails} -body {
@@ -19,7 +19,7 @@ test pins-1.2 {a missing LEF fails} -body {
 } -returnCodes error -match glob -result {lef::pins: no *no_such.lef}
 
 test pins-1.3 {a garbled LEF fails} -body {
-    lef::pins $technology [file join $cases lef_garbled.lef]
+    lef::pins $technology [file join $cases lef_garbled.txt]
 } -returnCodes error -match glob -result {lef::pins: OpenROAD could not read *}
 
 # COMPARISON
