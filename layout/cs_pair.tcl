@@ -107,18 +107,25 @@ proc cs_pair_row {groups gain_fingers width length} {
     return [list $ring $half $spans]
 }
 
+# A MOS of fingers of the given width in its own cell, drawn at the origin with the given via
+# placement; returns the finger pitch, the ring's half width, the fingers' half height and the
+# x of the first strip
+proc cs_pair_device {cell generator finger length fingers vias} {
+    load $cell -silent
+    device $generator [concat [list w $finger l $length nf $fingers] $vias]
+    set pitch [finger_pitch $length]
+    set ring [cs_pair_ring $fingers $pitch]
+    return [list $pitch $ring [expr {$finger / 2.0}] [expr {-$fingers * $pitch / 2.0}]]
+}
+
 # DUMP ROW
 # The dump devices of the segments in one diffusion over their segments, groups in the same
 # order. Even strips are the cascode node on the lower metal2 track, odd strips the dump node
 # on the upper one. Each group has gate rows above and below the fingers.
 proc cs_pair_dump {groups width length} {
-    load cs_pair_dump -silent
     set fingers [tcl::mathop::+ {*}$groups]
-    device sky130_fd_pr__nfet_01v8 [list w $width l $length nf $fingers viadrn +50 viasrc -50]
-    set pitch [finger_pitch $length]
-    set ring [cs_pair_ring $fingers $pitch]
-    set half [expr {$width / 2.0}]
-    set first [expr {-$fingers * $pitch / 2.0}]
+    lassign [cs_pair_device cs_pair_dump sky130_fd_pr__nfet_01v8 $width $length $fingers {viadrn +50 viasrc -50}] \
+        pitch ring half first
     set start 0
     foreach count $groups {
         set x1 [expr {$first + $start * $pitch}]
@@ -142,13 +149,8 @@ proc cs_pair_dump {groups width length} {
 # Even strips (vdd) on the upper metal2 track, odd strips (dump) on the lower one, gate rows
 # above and below over the whole device. The ring's right side reaches the vdd track.
 proc cs_pair_diode {width length fingers} {
-    load cs_pair_diode -silent
-    set finger [expr {double($width) / $fingers}]
-    device sky130_fd_pr__pfet_01v8 [list w $finger l $length nf $fingers viasrc +50 viadrn -50]
-    set pitch [finger_pitch $length]
-    set ring [cs_pair_ring $fingers $pitch]
-    set half [expr {$finger / 2.0}]
-    set first [expr {-$fingers * $pitch / 2.0}]
+    lassign [cs_pair_device cs_pair_diode sky130_fd_pr__pfet_01v8 [expr {double($width) / $fingers}] $length \
+        $fingers {viasrc +50 viadrn -50}] pitch ring half first
     cs_pair_gate_rows $half [expr {$first + 0.095}] [expr {-$first - 0.095}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set x [expr {$first + $strip * $pitch}]
@@ -173,13 +175,8 @@ proc cs_pair_diode {width length fingers} {
 # TEST SWITCH
 # gate-side strips (odd) on the upper metal2 track, bias-side strips on the lower, both out to the right
 proc cs_pair_switch {width length fingers} {
-    load cs_pair_switch -silent
-    set finger [expr {double($width) / $fingers}]
-    device sky130_fd_pr__nfet_01v8 [list w $finger l $length nf $fingers viadrn +50 viasrc -50]
-    set pitch [finger_pitch $length]
-    set ring [cs_pair_ring $fingers $pitch]
-    set half [expr {$finger / 2.0}]
-    set first [expr {-$fingers * $pitch / 2.0}]
+    lassign [cs_pair_device cs_pair_switch sky130_fd_pr__nfet_01v8 [expr {double($width) / $fingers}] $length \
+        $fingers {viadrn +50 viasrc -50}] pitch ring half first
 
     cs_pair_gate_rows $half [expr {$first + 0.095}] [expr {$ring + 1.2}]
     strap metal1 [expr {$ring + 0.6}] [expr {-$half - 1.6}] [expr {$ring + 1.2}] [expr {$half + 1.6}]
