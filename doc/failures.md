@@ -341,8 +341,15 @@ Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in
 ## Load's off-switch coupling after extraction
 
 - Open: the extracted load costs mode 0 another 0.17 dB of gain at 862 MHz at tt (16.00 to 15.83 dB, the other cells on schematic, a scratch configuration with only the load extracted).
-- Cause: 22 fF between the two sides of branch A's switch and 12 fF across branch B's, between the generator's full-metal fingers. Metal2 bands of 1 um in place of 2 um only took branch A's to 20.9 fF, so 2 um is kept. The gain row keeps 1.3 dB of margin at ff_hot.
+- Cause: 22 fF between the two sides of branch A's switch and 12 fF across branch B's, between the generator's full-metal fingers. Metal2 bands of 1 um in place of 2 um only took branch A's to 20.9 fF, so 2 um is kept. The gain row keeps 1.3 dB of margin at ff_hot (13.31 dB on the macro extraction in `bash .ci/run`).
 
 ## Load layout slip
 
 - load, DRC: 0.11 um of metal2 between the output line's via2 pad and the nfet ring's riser beside it (`signoff run signoff/load.toml --only drc,lvs`). The output line stands 0.6 um from the ring line.
+
+## CI run over 30 minutes with the gain modes
+
+- Failed: `signoff run signoff/codina.toml` took 1,027 s for its rows alone, and the cells' and the macro's configurations, run one after another after it, would have taken the whole CI run past 30 minutes on 8 cores. A single IIP2 run at tt took 158 s against 65 s on the fourth release's macro (`signoff sim signoff/codina.toml iip2 --corner tt --samples 0`), and the 20 mismatch samples 450 s against 167 s.
+- Cause: the decode gates, steering segments and switches take the simulated netlist from 110 to 229 device instances and from 813 to 1,681 capacitors. In ngspice's statistics for one IIP2 transient, device evaluation took 57 s and matrix factoring 31 s of 111 s. The IIP3 bench also runs three modes now.
+- Fix: `make signoff` runs every configuration side by side and prints each log whole once all have ended, so the cells' single-threaded DRC and LVS fill the cores that the LNA's benches leave idle. The CI run took 1,465 s, and 1,374 s on the final commit. KLU cut the same IIP2 run to 88 s but breaks .noise, so it is not used.
+
