@@ -351,5 +351,5 @@ Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in
 
 - Failed: `signoff run signoff/codina.toml` took 1,027 s for its rows alone, and the cells' and the macro's configurations, run one after another after it, would have taken the whole CI run past 30 minutes on 8 cores. A single IIP2 run at tt took 158 s against 65 s on the fourth release's macro (`signoff sim signoff/codina.toml iip2 --corner tt --samples 0`), and the 20 mismatch samples 450 s against 167 s.
 - Cause: the decode gates, steering segments and switches take the simulated netlist from 110 to 229 device instances and from 813 to 1,681 capacitors. In ngspice's statistics for one IIP2 transient, device evaluation took 57 s and matrix factoring 31 s of 111 s. The IIP3 bench also runs three modes now.
-- Fix: `make signoff` runs every configuration side by side and prints each log whole once all have ended, so the cells' single-threaded DRC and LVS fill the cores that the LNA's benches leave idle. The CI run took 1,465 s, and 1,374 s on the final commit. KLU cut the same IIP2 run to 88 s but breaks .noise, so it is not used.
+- Fix: `make signoff` runs every configuration side by side and prints each log whole once all have ended, so the cells' single-threaded DRC and LVS fill the cores that the LNA's benches leave idle. Two CI runs of this release then took 1,465 and 1,374 s. KLU cut the same IIP2 run to 88 s but breaks .noise, so it is not used.
 
