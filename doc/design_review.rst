@@ -302,3 +302,10 @@ covered there.
        written.
      - ``tests/lef.test``, which reads ``build/layout/codina_lna.lef`` with
        OpenROAD and checks each pin's use and direction (CI)
+   * - 32
+     - With iref 10% high (110 uA), S11 at ss_cold is -7.24 dB.
+     - minor
+     - The datasheet and README state that S11 at ss_cold needs iref at
+       100 uA.
+     - ``ac`` bench at ss_cold with the fixture's iref at 110 and 90 uA,
+       outside CI

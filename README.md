@@ -41,7 +41,7 @@ The whole macro is drawn in Magic Tcl and is 642.3 x 385 um (0.247 mm2), with it
 | inp, inn | in | RF input, 100 ohm differential source, AC-coupled on the board |
 | outp, outn | out | RF output to the mixer, 200 ohm differential and 1 pF per side |
 | vdd, vss | supply | 1.71 to 1.89 V |
-| iref | in | 100 uA reference current sunk by the macro |
+| iref | in | 100 uA reference current sunk by the macro, which S11 at ss_cold needs at 100 uA (it misses -8 dB with 110 uA) |
 | trim0..trim3 | in | trim code, trim3 is the MSB, high is 1 |
 | test | in | high switches the CS gates to their bias, which silences the CS path |
 | gain0, gain1 | in | gain mode, 2 gain1 + gain0, high is 1: 0 full gain, 1 and 2 about 6 and 12 dB lower; 3 acts as 2 until the bypass exists |

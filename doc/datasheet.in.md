@@ -62,9 +62,11 @@ The figures of each mode come from `bash .ci/run` (`signoff run signoff/codina.t
 |---|---|
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 85 C |
-| Reference current into iref | 100 uA, sunk |
+| Reference current into iref | 100 uA, sunk. S11 at ss_cold needs it at 100 uA and misses -8 dB with it 10% high |
 | Source | 100 ohm differential, AC-coupled on the board |
 | Load | 200 ohm differential, 1 pF per side |
+
+With 110 uA into iref, S11 at ss_cold is -7.24 dB, and with 90 uA it is -8.57 dB (`signoff sim signoff/codina.toml ac --corner ss_cold`, macro extraction, with the fixture's reference changed and the tester picking codes 11 and 5).
 
 We judge the macro at five corners of process, supply and temperature. The resistors and capacitors follow the process.
 
