@@ -216,12 +216,15 @@ def trim_codes(build, rows):
             fail(f"{folder / corner / 'command.log'}: nf_excess_db is not the trim row's value at {corner}")
 
     samples = {}
-    mismatch = next(row for row in rows if row["name"] == "trim_mismatch")
-    for where in mismatch["points"]:
-        match = SAMPLE.fullmatch(where)
-        if not match:
-            fail(f"values.csv: trim_mismatch at {where!r} is no sample")
-        samples[where] = trim_log(folder / f"{match['corner']}_sample_{match['index']}" / "command.log")
+    for name in ["trim_mismatch", "trim_mismatch_fast"]:
+        mismatch = next((row for row in rows if row["name"] == name), None)
+        if mismatch is None:
+            fail(f"values.csv: no {name} row")
+        for where in mismatch["points"]:
+            match = SAMPLE.fullmatch(where)
+            if not match:
+                fail(f"values.csv: {name} at {where!r} is no sample")
+            samples[where] = trim_log(folder / f"{match['corner']}_sample_{match['index']}" / "command.log")
     return corners, samples
 
 
@@ -454,22 +457,32 @@ def trim_table(corners, samples):
         lines.append(f"| {corner} | {entries['trim_code']} | {entries['best_code']} | {entries['cancel_code']} "
                      f"| {show(entries['nf_excess_db'])} dB | {show(entries['nf_untrimmed_db'])} dB "
                      f"| {show(entries['nf_drift_db'])} dB |")
-    if samples:
-        picked = sorted(entries["trim_code"] for entries in samples.values())
-        lines.append("")
+    by_corner = {}
+    for where, entries in samples.items():
+        by_corner.setdefault(SAMPLE.fullmatch(where)["corner"], []).append(entries)
+    for corner in [corner for corner in CORNERS if corner in by_corner]:
+        picked = sorted(entries["trim_code"] for entries in by_corner[corner])
+        best = sorted(entries["best_code"] for entries in by_corner[corner])
+        excess = max(entries["nf_excess_db"] for entries in by_corner[corner])
         common = max(set(picked), key=picked.count)
-        lines.append(f"Over the {len(picked)} mismatch samples at tt the tester picks codes {picked[0]} "
-                     f"to {picked[-1]}, and code {common} most often.")
+        best_text = f"code {best[0]}" if best[0] == best[-1] else f"codes {best[0]} to {best[-1]}"
+        lines.append("")
+        lines.append(f"Over the {len(picked)} mismatch samples at {corner} the tester picks codes {picked[0]} "
+                     f"to {picked[-1]}, and code {common} most often. The best code is {best_text}, and the "
+                     f"excess at the pick is at most {show(excess)} dB.")
     return "\n".join(lines)
 
 
 def corner_list(points):
     plain = [corner for corner in CORNERS if corner in points]
-    samples = [where for where in points if SAMPLE.fullmatch(where)]
-    text = ", ".join(plain)
-    if samples:
-        text += f" and {len(samples)} mismatch samples at tt" if text else f"{len(samples)} mismatch samples at tt"
-    return text
+    counts = {}
+    for where in points:
+        match = SAMPLE.fullmatch(where)
+        if match:
+            counts[match["corner"]] = counts.get(match["corner"], 0) + 1
+    sampled = [f"{counts[corner]} mismatch samples at {corner}" for corner in CORNERS if corner in counts]
+    items = plain + sampled
+    return ", ".join(items[:-1]) + " and " + items[-1] if sampled and len(items) > 1 else ", ".join(items)
 
 
 def run_table(rows):

@@ -74,8 +74,10 @@ every landing through ``signoff run signoff/codina.toml`` or ``make unit``.
      - The trim procedure accepts impossible data (Rin against the wrong
        Rs, a dead test switch, zero |Gc|, reversed trim bits).
      - serious
-     - ``trim::pick`` refuses each case.
-     - One tcltest case for each refusal in ``tests/trim.test`` (CI)
+     - ``trim::pick`` refuses a dead test switch, zero |Gc| and reversed
+       trim bits. Rin against the wrong Rs gives a target beyond the span,
+       which takes an end code (row 33).
+     - One tcltest case for each in ``tests/trim.test`` (CI)
    * - 9
      - CI misses 30 minutes on a 2-core machine with the mirror written
        unit by unit.
@@ -309,3 +311,10 @@ covered there.
        100 uA.
      - ``ac`` bench at ss_cold with the fixture's iref at 110 and 90 uA,
        outside CI
+   * - 33
+     - Mismatch puts fast-process targets below code 15's ratio, and the
+       pick refused 2 of 20 samples at ff_hot.
+     - serious
+     - A target beyond the span takes the nearest end code.
+     - ``trim_mismatch_fast`` row, 20 samples at ff_hot; ``pick-1.8`` to
+       ``pick-1.14`` in ``tests/trim.test`` (CI)

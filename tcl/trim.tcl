@@ -121,21 +121,18 @@ proc trim::pick {rows rin rs} {
         }
     }
 
-    # target span
+    # span direction
     set last [expr {$codes - 1}]
     set high [dict get $ratio_of 0]
     set low [dict get $ratio_of $last]
     if {$low >= $high} {
         error "pick: ratios do not fall from code 0 ($high) to code $last ($low)"
     }
-    set high_step [expr {abs($high - [dict get $ratio_of 1])}]
-    set low_step [expr {abs([dict get $ratio_of [expr {$last - 1}]] - $low)}]
-    set target [expr {$rin / $rs}]
-    if {$target > $high + $high_step / 2 || $target < $low - $low_step / 2} {
-        error "pick: target Rin/Rs = $target lies more than half a step outside the ratios $low to $high"
-    }
 
     # nearest code
+    # A target beyond the span takes the end code, the nearest one, as the ratio rule reads. Mismatch
+    # puts fast-process parts there, below code 15.
+    set target [expr {$rin / $rs}]
     set best ""
     foreach pair $ratios {
         lassign $pair code ratio

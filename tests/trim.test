@@ -98,6 +98,41 @@ test pick-1.7 {0.4 step below code 15 still picks code 15} -body {
     trim::pick $model [expr {100 * ([ratio_of $model 15] - 0.4 * $step)}] 100
 } -result 15
 
+test pick-1.8 {0.6 step above code 0 picks code 0, rows in either order} -body {
+    set step [expr {[ratio_of $model 0] - [ratio_of $model 1]}]
+    set rin [expr {100 * ([ratio_of $model 0] + 0.6 * $step)}]
+    list [trim::pick $model $rin 100] [trim::pick [lreverse $model] $rin 100]
+} -result {0 0}
+
+test pick-1.9 {0.6 step below code 15 picks code 15, rows in either order} -body {
+    set step [expr {[ratio_of $model 14] - [ratio_of $model 15]}]
+    set rin [expr {100 * ([ratio_of $model 15] - 0.6 * $step)}]
+    list [trim::pick $model $rin 100] [trim::pick [lreverse $model] $rin 100]
+} -result {15 15}
+
+test pick-1.10 {Rin 100 against Rs 50: target 2 far above the span picks code 0} -body {
+    list [trim::pick $model 100 50] [trim::pick [lreverse $model] 100 50]
+} -result {0 0}
+
+test pick-1.11 {Rin 40 against Rs 100: target 0.4 far below the span picks code 15} -body {
+    list [trim::pick $model 40 100] [trim::pick [lreverse $model] 40 100]
+} -result {15 15}
+
+test pick-1.12 {CS gain a tenth of the model: target 1 above the span picks code 0} -body {
+    trim::pick [trim::read_table [case trim_far_span.txt]] 100 100
+} -result 0
+
+test pick-1.13 {fast-process sample: target 0.9921 below code 15's 1.0156} -body {
+    set rows [trim::read_table [case trim_fast_sample.txt]]
+    list [format %.4f [ratio_of $rows 15]] [trim::pick $rows 99.209758883 100] \
+        [trim::pick [lreverse $rows] 99.209758883 100]
+} -result {1.0156 15 15}
+
+test pick-1.14 {fast-process sample: either side of the midpoint of codes 14 and 15} -body {
+    set rows [trim::read_table [case trim_fast_sample.txt]]
+    list [trim::pick $rows 102.7 100] [trim::pick $rows 102.5 100]
+} -result {14 15}
+
 test pick-2.1 {missing code} -body {
     trim::pick [trim::read_table [case trim_missing_code.txt]] 100 100
 } -returnCodes error -match glob -result {pick: code 9 is missing}
@@ -132,41 +167,23 @@ test pick-2.8 {dead mirror: |Gc| = 0} -body {
     trim::pick [trim::read_table [case trim_dead_mirror.txt]] 100 100
 } -returnCodes error -match glob -result {ratios: code 0 has |Gc| = 0, so its ratio is not finite}
 
-test pick-2.9 {Rin 100 against Rs 50: target 2 outside the span} -body {
-    trim::pick $model 100 50
-} -returnCodes error -match glob -result {pick: target Rin/Rs = 2.0 lies more than half a step outside*}
-
-test pick-2.10 {CS gain a tenth of the model: target far above the span} -body {
-    trim::pick [trim::read_table [case trim_far_span.txt]] 100 100
-} -returnCodes error -match glob -result {pick: target Rin/Rs = 1.0 lies more than half a step outside*}
-
-test pick-2.11 {0.6 step above code 0} -body {
-    set step [expr {[ratio_of $model 0] - [ratio_of $model 1]}]
-    trim::pick $model [expr {100 * ([ratio_of $model 0] + 0.6 * $step)}] 100
-} -returnCodes error -match glob -result {*more than half a step outside*}
-
-test pick-2.12 {0.6 step below code 15} -body {
-    set step [expr {[ratio_of $model 14] - [ratio_of $model 15]}]
-    trim::pick $model [expr {100 * ([ratio_of $model 15] - 0.6 * $step)}] 100
-} -returnCodes error -match glob -result {*more than half a step outside*}
-
-test pick-2.13 {Rin below 20 ohm} -body {
+test pick-2.9 {Rin below 20 ohm} -body {
     trim::pick $model 19.9 100
 } -returnCodes error -match glob -result {pick: Rin 19.9 ohm is outside 20.0 to 1000.0 ohm}
 
-test pick-2.14 {Rin above 1000 ohm} -body {
+test pick-2.10 {Rin above 1000 ohm} -body {
     trim::pick $model 1000.1 100
 } -returnCodes error -match glob -result {pick: Rin 1000.1 ohm is outside 20.0 to 1000.0 ohm}
 
-test pick-2.15 {Rs of 0 ohm} -body {
+test pick-2.11 {Rs of 0 ohm} -body {
     trim::pick $model 100 0
 } -returnCodes error -match glob -result {pick: Rs must be above 0 ohm*}
 
-test pick-2.16 {ratio rising with the code} -body {
+test pick-2.12 {ratio rising with the code} -body {
     trim::pick [trim::read_table [case trim_rising_ratio.txt]] 100 100
 } -returnCodes error -match glob -result {pick: ratios do not fall from code 0 *}
 
-test pick-2.17 {garbled Rin} -body {
+test pick-2.13 {garbled Rin} -body {
     trim::pick $model 100ohm 100
 } -returnCodes error -match glob -result {pick: Rin is not a finite number: "100ohm"}
 

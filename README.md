@@ -173,7 +173,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 |---|---|---|
 | ac | gain, s11, step1, step2, s11_mode1, s11_mode2 | AC from 48 to 862 MHz, 40 points a decade, in modes 0, 1 and 2; each step is the gain of mode 1 or 2 less mode 0's, and its figure the point of the band farthest from -6 or -12 dB; also prints Re and Im of Zin at 48, 100, 500 and 862 MHz, each element of the CG stack, the CG device's and sink's Vdsat, Vshift and the diode-node pole |
 | noise | nf, nf_stretch, nf_mode1, nf_mode2 | .noise from 100 to 862 MHz in modes 0, 1 and 2; the source resistors are noiseless and the 290 K source noise is added to the input-referred noise |
-| trim | trim, trim_mismatch | NF at 500 MHz at all 16 codes at 27 C and 1.8 V, and at the corner's own temperature and supply; also prints `cancel_code` (least CG channel noise) and `cs_leak` |
+| trim | trim, trim_mismatch, trim_mismatch_fast | NF at 500 MHz at all 16 codes at 27 C and 1.8 V, and at the corner's own temperature and supply; also prints `cancel_code` (least CG channel noise) and `cs_leak` |
 | iip2 | iip2 | two tones at 100 and 140 MHz, -30 dBm each, product at 240 MHz, over whole periods of 50 ns |
 | iip3 | iip3, iip3_stretch, iip3_mode1, iip3_mode2 | two tones at 400 and 440 MHz, -30 dBm each, the worse of the two products, over whole periods of 25 ns, in modes 0, 1 and 2 |
 | power | power | transient at code 15 from a 0 V supply, mean power from 10 to 12 us |
@@ -183,7 +183,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | load, cg_pair, cs_pair, mirror, cmfb, bias | the cells' own rows | each cell loaded by its next stage, in its own configuration |
 | codina_lna | the macro's own rows | the macro's flat extraction in the board fixture at 100 MHz and code 8 |
 
-Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
+Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. The pick takes the code whose ratio |Gt - Gc|/|Gc| is nearest Rin/Rs, and an end code when the target lies beyond the span. It refuses only a table that is incomplete, garbled or impossible (a dead test switch, |Gc| not rising with the code). Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
 
 ## Planted faults
 

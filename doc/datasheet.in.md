@@ -124,11 +124,13 @@ The tester trims each part at 27 C and 1.8 V. For each of the 16 codes it measur
 
 Both gains are referred to the differential pin voltage, v(outp,outn)/v(inp,inn), because the coupling capacitors load the pins differently in the two test states. In production the gains come from S21/(1 + S11) measured in the same state. The CS gain is Gt - Gc as complex numbers, and the tester picks the code whose |Gt - Gc|/|Gc| is nearest Re(Rin)/Rs with Rs = 100 ohm, taking the lower code on a tie.
 
-The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, an Rin outside 20 to 1000 ohm, and a target more than half a step outside the measured span of ratios.
+The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, ratios that do not fall from code 0 to code 15, and an Rin outside 20 to 1000 ohm. A target beyond the measured span of ratios takes the nearest end code.
 
 The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the macro extraction. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
 
 @TRIM_CODES@
+
+The span is not centred on the picks. At the fast process without mismatch the target Rin/Rs is 0.990, between code 14's ratio of 0.996 and code 15's of 0.976, so the tester picks code 14 (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Mismatch moves the target by about two codes, and at 2 of the 20 fast-process samples it lies below code 15's ratio (0.994 against 1.008, and 0.992 against 1.016). The tester then takes code 15, which is the best code there.
 
 The picked code is not the code of least CG noise. The CG sink's output resistance shunts the input node, which moves the ratio rule away from the cancelling point, and the test switch leaves part of the CS path live while test is high (the trim bench prints that share as cs_leak). The trim row holds nonetheless, because the noise figure changes slowly with the code.
 
