@@ -464,11 +464,14 @@ def trim_table(corners, samples):
         picked = sorted(entries["trim_code"] for entries in by_corner[corner])
         best = sorted(entries["best_code"] for entries in by_corner[corner])
         excess = max(entries["nf_excess_db"] for entries in by_corner[corner])
-        common = max(set(picked), key=picked.count)
-        best_text = f"code {best[0]}" if best[0] == best[-1] else f"codes {best[0]} to {best[-1]}"
+        most = max(picked.count(code) for code in picked)
+        common = sorted({code for code in picked if picked.count(code) == most})
+        common_text = f"code {common[0]}" if len(common) == 1 else \
+            "codes " + ", ".join(str(code) for code in common[:-1]) + f" and {common[-1]}"
+        best_text = f"{best[0]} at every sample" if best[0] == best[-1] else f"{best[0]} to {best[-1]}"
         lines.append("")
         lines.append(f"Over the {len(picked)} mismatch samples at {corner} the tester picks codes {picked[0]} "
-                     f"to {picked[-1]}, and code {common} most often. The best code is {best_text}, and the "
+                     f"to {picked[-1]}, and {common_text} most often. The best code is {best_text}, and the "
                      f"excess at the pick is at most {show(excess)} dB.")
     return "\n".join(lines)
 

@@ -48,7 +48,7 @@ The whole macro is drawn in Magic Tcl and is 642.3 x 385 um (0.247 mm2), with it
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone with an empty HOME (1465 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. Every row is simulated on the macro extraction in mode 0, except the mode rows below. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
+The table comes from `bash .ci/run` on a clean clone with an empty HOME (1320 s on 8 cores), which runs `signoff run signoff/codina.toml` at the five locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ff at 1.71 V and 85 C), with 20 fixed-seed mismatch samples at tt where a locked row asks for them, and 20 at ff_hot for the row trim_mismatch_fast. Every row is simulated on the macro extraction in mode 0, except the mode rows below. Every row uses the trim code that the production procedure picks for that corner or sample at 27 C and 1.8 V, except power and cm_stability, which are judged at the extreme codes, and model, which runs all 16.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -67,10 +67,11 @@ The table comes from `bash .ci/run` on a clean clone with an empty HOME (1465 s 
 | function, gain after power-up | at least 12 dB | 16.43 dB | ff_hot | macro extraction | met |
 | model, gain at 500 MHz against the transistors, 16 codes | at most 0.5 dB | 0.055 dB | ff_hot | model against the macro extraction | met (0.036 to 0.055 dB over the corners) |
 
-The rows of the gain modes are the project's own, in signoff/codina.toml and not locked, from the same run and netlist at every corner with the corner's picked code.
+The rows of the gain modes and the trim of fast-process samples are the project's own, in signoff/codina.toml and not locked, from the same run and netlist. The mode rows are judged at every corner with the corner's picked code.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| trim_mismatch_fast, NF excess at 500 MHz, 20 samples of the fast process | at most 0.2 dB | 0.041 dB | ff_hot sample 20 | met (picks 11 to 15) |
 | step1, gain of mode 1 less mode 0, the worst point over 48 to 862 MHz | -7 to -5 dB | -5.56 dB | ff_cold | met (-5.56 to -6.41 dB over the corners) |
 | step2, the same for mode 2 | -13.5 to -10.5 dB | -11.40 dB | ff_cold | met (-11.40 to -12.50 dB) |
 | s11_mode1, s11_mode2 | at most -8 dB | -8.16, -8.18 dB | ss_cold | met |
@@ -183,7 +184,9 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 | load, cg_pair, cs_pair, mirror, cmfb, bias | the cells' own rows | each cell loaded by its next stage, in its own configuration |
 | codina_lna | the macro's own rows | the macro's flat extraction in the board fixture at 100 MHz and code 8 |
 
-Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. The pick takes the code whose ratio |Gt - Gc|/|Gc| is nearest Rin/Rs, and an end code when the target lies beyond the span. It refuses only a table that is incomplete, garbled or impossible (a dead test switch, |Gc| not rising with the code). Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
+Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
+
+The pick takes the code whose ratio |Gt - Gc|/|Gc| is nearest Rin/Rs, and an end code when the target lies beyond the span. It refuses only a table that is incomplete, garbled or impossible (a dead test switch, |Gc| not rising with the code). The span is not centred on the picks (10 at tt, 8 at the slow and 14 at the fast process). At the fast process without mismatch the target Rin/Rs of 0.990 lies just above code 15's ratio of 0.976 (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Over the 20 samples of trim_mismatch_fast the tester picks codes 11 to 15, and at 2 of them the target lies below code 15's ratio, so they take code 15.
 
 ## Planted faults
 
@@ -191,8 +194,8 @@ Each fault is applied to a copy by `signoff run` in the CI run named under Resul
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (35.1 deg at ss_cold) |
-| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 exchanged where the macro wires its trim ports to the mirror | signoff/codina.toml | model (0.55 to 0.68 dB over the corners) |
-| `tests/faults/gain_pin_swap.patch`, the CS pair's gain lines exchanged where they drop into the bias channel, so its steering reads mode 1 as mode 2 and mode 2 as mode 1 | signoff/codina.toml | step1 (FAULT_STEP1) |
+| `tests/faults/cmfb_compensation.patch`, the DDA's compensation units drawn 3 um for 30 um | signoff/codina.toml | cm_stability (41.7 deg at ss_hot) |
+| `tests/faults/trim_bit_order.patch`, trim bits 0 and 3 exchanged where the macro wires its trim ports to the mirror | signoff/codina.toml | model (0.49 to 0.58 dB over the corners, over the limit at three) |
+| `tests/faults/gain_pin_swap.patch`, the CS pair's gain lines exchanged where they drop into the bias channel, so its steering reads mode 1 as mode 2 and mode 2 as mode 1 | signoff/codina.toml | step1 (-7.94 to -9.03 dB) |
 | `tests/faults/load_label.patch`, the load's outn label on its guard ring | signoff/load.toml | LVS |
 | `tests/faults/diode_route_swap.patch`, each CG drain routed to the mirror's diode strap of the other half | signoff/codina_lna.toml | LVS |

@@ -87,7 +87,7 @@ The rows come from `signoff run signoff/codina.toml`, from the six drawn cells' 
 
 | Run | Netlist | Corners | Gives |
 |---|---|---|---|
-| `signoff run signoff/codina.toml` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot and 20 mismatch samples at tt | the LNA rows and the trim codes |
+| `signoff run signoff/codina.toml` | macro extraction | tt, ss_cold, ss_hot, ff_cold, ff_hot, 20 mismatch samples at tt and 20 mismatch samples at ff_hot | the LNA rows and the trim codes |
 | `signoff run signoff/load.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `load:` rows |
 | `signoff run signoff/cg_pair.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `cg_pair:` rows |
 | `signoff run signoff/cs_pair.toml` | extracted cell | tt, ss_cold, ss_hot, ff_cold, ff_hot | `cs_pair:` rows |
@@ -117,6 +117,7 @@ The LNA rows are simulated on the macro's extraction. Each of the six blocks is 
 | `function_tt` | Main function: gain of a 100 MHz tone after power-up from 0 V, typical corner alone | at least 12 dB | 18.30 dB | 18.30 dB | tt | met | macro extraction |
 | `function` | Main function: gain of a 100 MHz tone after power-up from 0 V, every corner | at least 12 dB | 18.30 dB | 16.43 dB | ff_hot | met | macro extraction |
 | `model` | Verilog-A model against transistors, gain at 500 MHz, greatest error over the 16 codes | at most 0.5 dB | 0.053 dB | 0.055 dB | ff_hot | met | model against the macro extraction |
+| `trim_mismatch_fast` | As trim, for each fixed-seed mismatch sample of the fast process, tester at 27 C and 1.8 V | at most 0.2 dB |  | 0.041 dB | ff_hot sample 20 | met | macro extraction |
 | `step1` | Gain step of mode 1 from mode 0, the worst over 48 to 862 MHz | -7 to -5 dB | -5.755 dB | -5.561 dB | ff_cold | met | macro extraction |
 | `step2` | Gain step of mode 2 from mode 0, the worst over 48 to 862 MHz | -13.5 to -10.5 dB | -11.65 dB | -11.40 dB | ff_cold | met | macro extraction |
 | `s11_mode1` | Input reflection in mode 1, greatest over 48 to 862 MHz | at most -8 dB | -9.004 dB | -8.159 dB | ss_cold | met | macro extraction |
@@ -182,7 +183,7 @@ The tester trims each part at 27 C and 1.8 V. For each of the 16 codes it measur
 
 Both gains are referred to the differential pin voltage, v(outp,outn)/v(inp,inn), because the coupling capacitors load the pins differently in the two test states. In production the gains come from S21/(1 + S11) measured in the same state. The CS gain is Gt - Gc as complex numbers, and the tester picks the code whose |Gt - Gc|/|Gc| is nearest Re(Rin)/Rs with Rs = 100 ohm, taking the lower code on a tie.
 
-The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, an Rin outside 20 to 1000 ohm, and a target more than half a step outside the measured span of ratios.
+The pick is tcl/trim.tcl. It refuses a missing or duplicated code, a non-numeric or non-finite field, an |Gc| that does not rise strictly with the code, a ratio that is zero or negative, ratios that do not fall from code 0 to code 15, and an Rin outside 20 to 1000 ohm. A target beyond the measured span of ratios takes the nearest end code.
 
 The table gives the code that the tester picks at each corner in `signoff run signoff/codina.toml` on the macro extraction. The best code has the least noise figure at 500 MHz at 27 C and 1.8 V, and the code of least CG noise is where the CG channel noise cancels best. The NF excess at the pick is the trim row. The excess at code 8 is what an untrimmed part would lose, and the drift is the noise figure at the corner's own temperature and supply less that at 27 C and 1.8 V, both at the picked code.
 
@@ -194,7 +195,11 @@ The table gives the code that the tester picks at each corner in `signoff run si
 | ff_cold | 14 | 15 | 11 | 0.010 dB | 0.092 dB | -0.760 dB |
 | ff_hot | 14 | 15 | 11 | 0.010 dB | 0.092 dB | 0.658 dB |
 
-Over the 20 mismatch samples at tt the tester picks codes 7 to 12, and code 10 most often.
+Over the 20 mismatch samples at tt the tester picks codes 7 to 12, and code 10 most often. The best code is 15 at every sample, and the excess at the pick is at most 0.092 dB.
+
+Over the 20 mismatch samples at ff_hot the tester picks codes 11 to 15, and codes 13 and 14 most often. The best code is 15 at every sample, and the excess at the pick is at most 0.041 dB.
+
+The span is not centred on the picks. At the fast process without mismatch the target Rin/Rs is 0.990, between code 14's ratio of 0.996 and code 15's of 0.976, so the tester picks code 14 (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Mismatch moves the target by about two codes, and at 2 of the 20 fast-process samples it lies below code 15's ratio (0.994 against 1.008, and 0.992 against 1.016). The tester then takes code 15, which is the best code there.
 
 The picked code is not the code of least CG noise. The CG sink's output resistance shunts the input node, which moves the ratio rule away from the cancelling point, and the test switch leaves part of the CS path live while test is high (the trim bench prints that share as cs_leak). The trim row holds nonetheless, because the noise figure changes slowly with the code.
 
