@@ -353,7 +353,6 @@ Each was found by the cell's first `signoff run signoff/CELL.toml` and mended in
 - Cause: the decode gates, steering segments and switches take the simulated netlist from 110 to 229 device instances and from 813 to 1,681 capacitors. In ngspice's statistics for one IIP2 transient, device evaluation took 57 s and matrix factoring 31 s of 111 s. The IIP3 bench also runs three modes now.
 - Fix: `make signoff` runs every configuration side by side and prints each log whole once all have ended, so the cells' single-threaded DRC and LVS fill the cores that the LNA's benches leave idle. Two CI runs of this release then took 1,465 and 1,374 s. KLU cut the same IIP2 run to 88 s but breaks .noise, so it is not used.
 
-
 ## Tester refusing fast-process parts with mismatch
 
 - Failed: the row trim_mismatch_fast, 20 fixed-seed mismatch samples at ff_hot, lost samples 1 and 19, which the pick refused (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Their targets Rin/Rs of 0.9936 and 0.9921 lay 0.7 and 1.1 steps below code 15's ratios of 1.0079 and 1.0156, beyond the half step that the pick then allowed.
