@@ -484,8 +484,10 @@ def corner_list(points):
         if match:
             counts[match["corner"]] = counts.get(match["corner"], 0) + 1
     sampled = [f"{counts[corner]} mismatch samples at {corner}" for corner in CORNERS if corner in counts]
-    items = plain + sampled
-    return ", ".join(items[:-1]) + " and " + items[-1] if sampled and len(items) > 1 else ", ".join(items)
+    text = ", ".join(plain + sampled[:-1])
+    if sampled:
+        text = f"{text} and {sampled[-1]}" if text else sampled[-1]
+    return text
 
 
 def run_table(rows):

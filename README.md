@@ -41,7 +41,7 @@ The whole macro is drawn in Magic Tcl and is 642.3 x 385 um (0.247 mm2), with it
 | inp, inn | in | RF input, 100 ohm differential source, AC-coupled on the board |
 | outp, outn | out | RF output to the mixer, 200 ohm differential and 1 pF per side |
 | vdd, vss | supply | 1.71 to 1.89 V |
-| iref | in | 100 uA reference current sunk by the macro, which S11 at ss_cold needs at 100 uA (it misses -8 dB with 110 uA) |
+| iref | in | 100 uA reference current sunk by the macro, which S11 at ss_cold needs at 100 uA (it misses -8 dB with 110 uA in `signoff sim signoff/codina.toml ac --corner ss_cold`, macro extraction) |
 | trim0..trim3 | in | trim code, trim3 is the MSB, high is 1 |
 | test | in | high switches the CS gates to their bias, which silences the CS path |
 | gain0, gain1 | in | gain mode, 2 gain1 + gain0, high is 1: 0 full gain, 1 and 2 about 6 and 12 dB lower; 3 acts as 2 until the bypass exists |
@@ -186,7 +186,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 
 Every bench except power, cmloop and model first runs the production tester at 27 C and 1.8 V on the same netlist and mismatch sample, picks the code with `trim::pick`, and then measures at the corner with that code. Both runs print the CG sink's degeneration voltage at 27 C and 1.8 V, and the bench fails if the two differ.
 
-The pick takes the code whose ratio |Gt - Gc|/|Gc| is nearest Rin/Rs, and an end code when the target lies beyond the span. It refuses only a table that is incomplete, garbled or impossible (a dead test switch, |Gc| not rising with the code). The span is not centred on the picks (10 at tt, 8 at the slow and 14 at the fast process). At the fast process without mismatch the target Rin/Rs of 0.990 lies just above code 15's ratio of 0.976 (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Over the 20 samples of trim_mismatch_fast the tester picks codes 11 to 15, and at 2 of them the target lies below code 15's ratio, so they take code 15.
+The pick takes the code whose ratio |Gt - Gc|/|Gc| is nearest Rin/Rs, and an end code when the target lies beyond the span. It refuses only a table that is incomplete, garbled or impossible (a dead test switch, |Gc| not rising with the code). The span is not centred on the picks (10 at tt, 8 at the slow and 14 at the fast process). At the fast process without mismatch the target Rin/Rs of 0.990 lies just above code 15's ratio of 0.976 (`signoff sim signoff/codina.toml trim --corner ff_hot`, macro extraction). Over the 20 samples of trim_mismatch_fast in the CI run named under Results, the tester picks codes 11 to 15, and at 2 of them the target lies below code 15's ratio, so they take code 15.
 
 ## Planted faults
 
